@@ -1,0 +1,43 @@
+# ==============================================================================
+# thd.py    trim, then a full-scale 1 MHz transient
+# ==============================================================================
+import os
+
+import rig
+import measure
+
+SETTLE = 24e-6
+PERIODS = 10
+
+
+def body():
+    corner = rig.corner()
+    code, first = rig.trim()
+    stop = SETTLE + PERIODS * 1e-6
+
+    lines = rig.netlist(["Isig  ret iin sin(0 2u 1meg)"])
+    control = rig.probe_control()
+    control += rig.alter_lines(code, corner["vdd"], corner["temp"])
+    control += [
+        "save i(vload) i(vdd)",
+        f"tran 5n {stop} 0 10n",
+        f"meas tran idd avg i(vdd) from={SETTLE} to={stop}",
+        "linearize i(vload)",
+        "wrdata thd_out.txt i(vload)",
+    ]
+    log = rig.run("thd", rig.deck("thd: full scale after trim", lines, control))
+    values = rig.figures(log)
+    rig.check_probe(first["probe_mv"], values)
+    (idd,) = rig.need(values, "idd")
+
+    data = measure.read_wrdata(os.path.join(rig.env("SIGNOFF_DIR"), "thd_out.txt"), 2)
+    ratio = measure.thd(data[:, 0], data[:, 1], 1e6, PERIODS)
+    rig.emit("code", code, "{:d}")
+    rig.emit("thd_pct", ratio * 100)
+    rig.emit("thd_db", 20 * measure.math.log10(ratio))
+    rig.emit("power_mw", abs(idd) * corner["vdd"] * 1e3)
+    rig.emit("out_ua", measure.tone_amplitude(data[:, 0], data[:, 1], 1e6, PERIODS) * 1e6)
+
+
+if __name__ == "__main__":
+    rig.main(body)

@@ -1,0 +1,140 @@
+==============================
+Mekband design review findings
+==============================
+
+1. Findings against the plan
+============================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it on the ideal equations and simulated no
+circuit. The table below keeps each finding, its severity, the fix that went
+into the plan and the test or run that covers it now. A run named here is a
+bench of ``signoff/mekband.toml``; its rows and their state are in the
+datasheet and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - The differencing inputs and the follower had no reference, so their
+       inputs sat at a device's V_GS, 50 to 67 mV higher at -40 C. Through the
+       100 kOhm source that is up to 0.67 uA DC into IIN, and a 50 mV offset
+       between follower input and R1 return drives 1.4 uA out of IOUT.
+     - ``vg`` port on cdi, cdin and cfollow. Each input is regulated to vg by
+       its own loop amplifier.
+     - ``function`` prints vin_offset_mv and iout_dc_ua at every corner (own
+       rows input_offset <= 10 mV and output_dc <= 0.5 uA).
+   * - DR-2
+     - serious
+     - R1 returned to vref would carry 8.4 uA of section 3's signal into every
+       OTA reference, a loop that errs by 0.9 dB at 30 Ohm and oscillates at
+       300 Ohm. vref noise of 100 nV/rtHz alone would use 28.6 nA of 30 nA.
+     - R1 ends on a second cfollow input that is dumped to VDD. vref drives
+       gates only and is filtered by a grounded MIM.
+     - ``noise`` runs with vref in the netlist. ``trimmed`` flatness and
+       ``loop`` at every corner.
+   * - DR-3
+     - serious
+     - If a re-read of the netlist redraws the mismatch, the after-trim
+       mismatch rows judge a sample other than the one trimmed.
+     - Trim and measurement run the identical netlist with the same seed. The
+       DC input offset is printed in both steps and the bench fails if they
+       differ.
+     - ``trimmed``, ``thd`` and ``noise`` print probe_trim_mv and
+       probe_measure_mv and exit non-zero on a difference above 1 uV.
+   * - DR-4
+     - serious
+     - K was defined as f_osc/fc but used as fc = K x 320 MHz / COUNT, which
+       errs by 2.0 % and trims 1.3 codes high.
+     - K = fc/f_osc at tt.
+     - ``tests/test_trim.py`` with K other than 1; ``count`` at every corner.
+   * - DR-5
+     - serious
+     - A 1 us kick has a spectral null at 1 MHz and leaves the oscillation to
+       grow from almost nothing.
+     - The kick is a 0.5 us pulse. It is now made on chip (see case A-1).
+     - ``count`` prints startup_us at every corner (test_startup row).
+   * - DR-6
+     - serious
+     - COUNT is 0 before DONE, so the procedure divided by zero. Counts outside
+       the trim range were clamped silently and the die shipped 5 % off.
+     - The procedure needs DONE and 242 <= COUNT <= 399 and rejects the die
+       otherwise.
+     - ``tests/test_trim.py``: counts 0, 241, 400, 1023 and DONE low raise
+       TrimReject.
+   * - DR-7
+     - serious
+     - A window opened by 16 settling cycles counted an oscillation that was
+       still growing, which took the count error to 1.65 %.
+     - The counter waits 320 CLK periods after TEST, then counts 32 cycles.
+     - ``rtl/counter.sv``; ``count`` at every corner. The counter's own
+       self-checking bench is not built yet (listed in ``signoff/pending``).
+   * - DR-8
+     - serious
+     - Ten OTAs with two mirrored outputs each and full Z-copies did not fit
+       2.5 mW.
+     - Second outputs only where they carry signal (ota2 twice), Z-copy only
+       in the first cdi of sections 2 and 3.
+     - ``thd`` prints power_mw (power row). Per-block currents are not printed
+       yet (listed in ``signoff/pending``).
+   * - DR-9
+     - serious
+     - The centre-frequency stack passed 4 % and a trim range of exactly 25 %
+       failed its own row on a 0.1 % mirror error.
+     - Bank law I = I_u (47 + code), I_u = IREF/63: -25.4 %, +23.8 %, step
+       1.59 %.
+     - ``bias`` prints the step and both ends (own rows); ``trimmed``
+       centre_frequency at every corner.
+   * - DR-10
+     - minor
+     - A weak-inversion degenerated pair stays a tanh, so -50 dB HD3 per OTA is
+       out of reach at the planned tail ratio.
+     - Budget -41 dB HD3 per OTA at ss, -40 C.
+     - ``thd`` at every corner.
+   * - DR-11
+     - minor
+     - gm*Rz was to be measured on section 2, but section 3 has about 30 %
+       less.
+     - The least gm*Rz over all six integrators is printed.
+     - ``mcdta`` (own row gm_rz >= 750).
+
+2. Second review
+================
+
+A second reading of the plan and the specification raised two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A-1
+     - serious
+     - The test mode needed a 0.5 us pulse on IIN, which the production tester
+       cannot reach because IIN is driven by the mixer. Grown from noise, the
+       oscillation misses the 40 us start-up limit and is counted while still
+       growing.
+     - ``testpair`` makes the kick on chip: a timer started by the TEST edge
+       sinks 2 x I(ib) from z1 for about 0.5 us. The benches and the tester
+       apply no pulse to IIN.
+     - ``count`` (test_startup and test_count at every corner).
+   * - A-2
+     - serious
+     - V_VG had no tolerance and the bench returned the source to V_VG itself,
+       which hides the DC current that a mixer at a fixed level drives into
+       IIN when V_VG moves.
+     - V_VG is 0.80 V +- 50 mV at every corner, from a VBE and PTAT reference
+       rather than a PTAT current in a resistor. The bench returns source and
+       load to a fixed 0.80 V.
+     - ``function`` prints vg_v (own row vg_level) and iin_dc_ua.
