@@ -8,7 +8,7 @@
 * ------------------------------------------------------------------------------
 * VDD and IREF ramp together in the transient; the operating points use the DC value
 Vdd    vdd 0 DC {vdd} PWL(0 0 10u {vdd})
-Biref  vdd iref I=10u*(temper+273.15)/300.15*min(max(v(vdd)/{vdd},0),1)
+Biref  vdd iref I=10u*(temper+273.15)/300.15*min(max(v(vdd)/(0.9*{vdd}),0),1)
 
 * 1 kOhm driver impedance, real edge in the start-up transient (code 16)
 Vt0    s0 0 DC 0 PWL(0 0 1 0)
@@ -149,16 +149,32 @@ op
 set opplot = $curplot
 tran 0.1u 40u
 set tranplot = $curplot
-setplot const
-let worst = 0
+
+* slowest output to reach 99 % of its operating point; each must end within 0.1 %
+let latest = 0
 foreach out b1a b1b b1q b2a b2b b2q b2z b3a b3b b3q btp btn c1a c1b c2a c2b c3a c3b f1 f2 vr ck
-  let settled = {$tranplot}.v{$out}#branch
   let target = {$opplot}.v{$out}#branch
+  let settled = v{$out}#branch
   let miss = abs(settled[length(settled)-1]/target - 1)*100
-  if miss > worst
-    let worst = miss
+  if miss > 0.1
+    echo "ERROR: output $out ends $&miss % away from its operating point"
+    set failed = 1
+  end
+  let level = 0.99*target
+  set level = "$&level"
+  let reached = -1
+  meas tran reached when v{$out}#branch=$level cross=last > /dev/null
+  if reached < 0
+    echo "ERROR: output $out never reaches 99 %"
+    set failed = 1
+  end
+  if reached > latest
+    let latest = reached
   end
 end
+let startup_time = latest*1e6
+set startup_time = "$&startup_time"
+setplot const
 
 if $failed = 1
   echo "ERROR: bias bench failed, no figures printed"
@@ -170,6 +186,6 @@ echo "trim_up_pct = $&const.up_pct"
 echo "b1q_ratio = $&const.q_ratio"
 echo "b2z_ratio = $&const.z_ratio"
 echo "ratio_spread_pct = $&const.spread_max"
-echo "startup_error_pct = $&const.worst"
+echo "startup_us = $startup_time"
 .endc
 .end

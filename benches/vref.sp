@@ -7,9 +7,10 @@
 * ------------------------------------------------------------------------------
 * Supply and bias: the bank's vr output is the real 5 uA PTAT source
 * ------------------------------------------------------------------------------
-* VDD and IREF ramp together in the transient; op, noise and ac use the DC value
+* VDD and IREF ramp together in the transient; op, noise and ac use the DC value.
+* IREF is clamped from 90 % of VDD so that supply ripple does not modulate it.
 Vdd    vdd 0 DC {vdd} AC 1 PWL(0 0 10u {vdd})
-Biref  vdd iref I=10u*(temper+273.15)/300.15*min(max(v(vdd)/{vdd},0),1)
+Biref  vdd iref I=10u*(temper+273.15)/300.15*min(max(v(vdd)/(0.9*{vdd}),0),1)
 Vt4    t4  0 DC {vdd} PWL(0 0 10u {vdd})
 
 XB iref 0 0 0 0 t4
@@ -26,6 +27,7 @@ Vtail  tail 0 0.35
 
 .control
 set num_threads=1
+set failed = 0
 setplot const
 let vg_level = -1
 let noise_level = -1
@@ -55,10 +57,23 @@ let psrr_level = -db({$acplot}.vg)
 * Start-up: VDD, IREF and t4 ramp from zero
 * ------------------------------------------------------------------------------
 tran 0.1u 100u
-set tranplot = $curplot
+let ramp = v(vg)
+let miss = abs(ramp[length(ramp)-1] - const.vg_level)
+if miss > 1m
+  echo "ERROR: vg ends $&miss V away from its operating point"
+  set failed = 1
+end
+let level = const.vg_level - 1m
+set level = "$&level"
+let reached = -1
+meas tran reached when v(vg)=$level cross=last > /dev/null
+if reached < 0
+  echo "ERROR: vg never comes within 1 mV"
+  set failed = 1
+end
+let startup_time = reached*1e6
+set startup_time = "$&startup_time"
 setplot const
-let ramp = {$tranplot}.vg
-let startup_miss = abs(ramp[length(ramp)-1] - vg_level)*1000
 
 * ------------------------------------------------------------------------------
 * Drift over -40 C to 85 C at this process and supply
@@ -81,6 +96,9 @@ end
 let drift = (high - low)*1000
 
 if vg_level < 0 or noise_level < 0 or psrr_level < 0 or low > 5
+  set failed = 1
+end
+if $failed = 1
   echo "ERROR: vref bench lost an analysis, no figures printed"
   quit 1
 end
@@ -88,6 +106,6 @@ echo "vg_v = $&vg_level"
 echo "vg_noise_nv = $&noise_level"
 echo "psrr_db = $&psrr_level"
 echo "vg_drift_mv = $&drift"
-echo "startup_error_mv = $&startup_miss"
+echo "vg_startup_us = $startup_time"
 .endc
 .end

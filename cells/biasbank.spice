@@ -14,13 +14,13 @@
 * ------------------------------------------------------------------------------
 * NMOS reference, 63 units of IREF/63
 * ------------------------------------------------------------------------------
-* iref is the cascode gate (ncas) and ng the mirror gate
+* iref is the NMOS cascode gate, ng the mirror gate
+* 30 kOhm sets the mirror Vds (IREF x RN less the cascode body effect)
 XRN    iref ng   vss sky130_fd_pr__res_high_po w=0.35 l=28
-* 30 kOhm: mirror Vds = IREF x RN less the cascode body effect
+* cascode unit: the mirror's W, half its L to save area
 XMNCR  ng   iref xr  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=63 mult=63
-* unit cascode: W/L of the mirror unit, shorter L for area
+* mirror unit: 0.16 uA at W/L 1/4 (moderate inversion), 16 um2 for DAC matching
 XMNR   xr   ng   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=63 mult=63
-* unit mirror: 0.16 uA at W/L 1/4 is moderate inversion, 16 um2 for DAC matching
 
 * ------------------------------------------------------------------------------
 * Untrimmed leg and PMOS master (80 units of IREF/80)
@@ -28,13 +28,14 @@ XMNR   xr   ng   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.5
 XMNU   xu   ng   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=63 mult=63
 XMNCU  pcas iref xu  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=63 mult=63
 
-* pcas is one resistor drop below pgu, shared by every PMOS cascode
+* pcas is one resistor drop below pgu and biases every PMOS cascode
+* 30 kOhm gives the PMOS mirrors Vds near 0.25 V and leaves 0.2 V for the
+* cascode at VDD-0.45
 XRP    pgu  pcas vss sky130_fd_pr__res_high_po w=0.35 l=28
-* 30 kOhm: PMOS mirror Vds about 0.25 V, leaving 0.2 V for the cascode at VDD-0.45
+* mirror unit: 0.125 uA, moderate inversion, long L for output resistance
 XMPU   yu   pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=80 mult=80
-* unit mirror: 0.125 uA, moderate inversion, long L for output resistance
+* cascode unit: wider than the mirror, so it stays saturated at VDD-0.45 (ff, 85 C)
 XMPCU  pgu  pcas yu  vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=80 mult=80
-* unit cascode: wider than the mirror so it stays saturated at VDD-0.45 (ff, 85 C)
 
 * ------------------------------------------------------------------------------
 * Trim DAC, I_M = IREF/63 x (47 + code)
@@ -44,12 +45,11 @@ XMPCU  pgu  pcas yu  vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.8
 XMN47  x47  ng   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=47 mult=47
 XMNC47 d47  iref x47 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=47 mult=47
 XMS47  pgt  vdd  d47 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* always-on replica of the bit switches
 
+* switch: 3 uA at most, and at 1.62 V it may act as a second cascode
 XMN0   x0   ng   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMNC0  d0   iref x0  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMS0   pgt  t0   d0  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* switch: 3 uA at most, works as a cascode when its source rises at 1.62 V
 
 XMN1   x1   ng   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2
 XMNC1  d1   iref x1  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2
@@ -101,8 +101,8 @@ XMC3Q  b3q  pcas y3q vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.8
 
 XMPTP  ytp  pgt  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=9 mult=9
 XMCTP  btp  pcas ytp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=9 mult=9
-XMPTN  ytn  pgt  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4
-XMCTN  btn  pcas ytn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=4 mult=4
+XMPTN  ytn  pgt  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=7 mult=7
+XMCTN  btn  pcas ytn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=7 mult=7
 
 * ------------------------------------------------------------------------------
 * Untrimmed PTAT outputs, N x IREF/80
@@ -120,8 +120,8 @@ XMCC3A c3a  pcas yc3a vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.
 XMPC3B yc3b pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=48 mult=48
 XMCC3B c3b  pcas yc3b vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=48 mult=48
 
-XMPF1  yf1  pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=16 mult=16
-XMCF1  f1   pcas yf1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=16 mult=16
+XMPF1  yf1  pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=40 mult=40
+XMCF1  f1   pcas yf1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=40 mult=40
 XMPF2  yf2  pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=40 mult=40
 XMCF2  f2   pcas yf2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=40 mult=40
 

@@ -11,7 +11,8 @@
 * ------------------------------------------------------------------------------
 * PTAT mirrors: ib sinks in MN0, 5 uA each to the emitter and the divider
 * ------------------------------------------------------------------------------
-* unit 1.25 uA, long L so the outputs hold their ratio from 1.62 V to 1.98 V
+* unit 1.25 uA; their channel-length modulation gives V_VG about 10 mV of
+* change from 1.62 V to 1.98 V, which longer L barely reduces
 XMN0  ib   ib   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=4 mult=4
 XMN1  p0   ib   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2
 XMP0  p0   p0   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2 mult=2

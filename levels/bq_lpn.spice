@@ -10,13 +10,13 @@
 * ---- integrator 1 ------------------------------------------------------------
 Xm1   in n1 z1 x n1 p2 vg c3a b3q b3a vdd vss mcdta u1=11 u2=95
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=2.797
-XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=128.47 l=128.47
+XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=127.83 l=127.83
 
 * ---- integrator 2 ------------------------------------------------------------
 Xc2   p2 n2 z2 vg c3b vdd vss cdin
 Xg22  z2 vg n1 out b3b vdd vdd vss ota2 u=95
 XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=2.797
-XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=128.47 l=128.47
+XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=127.83 l=127.83
 
 * ---- high-pass share: R2 into the output follower, R1 into the dump ------------
 XR2a  x r2a vss sky130_fd_pr__res_high_po w=1 l=4
