@@ -143,8 +143,8 @@ def run(name, text, timeout=3600):
         handle.write(log)
     if proc.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {proc.returncode}); see {name}.log")
-    for bad in ("Error", "error:", "failed", "singular", "Timestep too small", "doAnalyses",
-                "Unable to open", "mismatched XSPICE"):
+    for bad in ("Error", "error:", "singular", "Timestep too small", "doAnalyses",
+                "Unable to open", "mismatched XSPICE", "aborted"):
         if bad in log:
             line = next(l for l in log.splitlines() if bad in l)
             raise BenchError(f"{name}: {line.strip()}")

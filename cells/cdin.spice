@@ -45,14 +45,16 @@ XMlmp      mp    mp    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1      l=0.5   
 XMlop      op    mp    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1      l=0.5   nf=1 as=0.29   ad=0.29   ps=2.58   pd=2.58         $ mirror output, VDS matched to the diode so the offset is zero
 XMcsp      ap    op    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1      l=0.5   nf=1 as=0.29   ad=0.29   ps=2.58   pd=2.58   m=6   $ second stage, same density as the mirror so the offset stays zero
 XMpup      ap    pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=1     nf=1 as=2.32   ad=2.32   ps=16.58  pd=16.58  m=3   $ second stage load, weak inversion so the gate can reach 1.47 V at ss
-XRzp       op    kp    vss        sky130_fd_pr__res_high_po    w=0.35   l=10.77                                                                    $ 10 kOhm nulling resistor, moves the Miller zero into the left half plane
-XCcp       kp    ap               sky130_fd_pr__cap_mim_m3_1   w=4.18   l=4.18                                                                     $ 35 fF Miller capacitor, loop crossover 15 to 37 MHz
+XRzp       op    kp    vss        sky130_fd_pr__res_high_po    w=0.35   l=64.62                                                                    $ 60 kOhm, first-stage gain above the zero
+XCcp       kp    vss              sky130_fd_pr__cap_mim_m3_1   w=19.85  l=19.85                                                                    $ 0.8 pF to ground, dominant pole at op, zero at 3.3 MHz
+XRap       ap    jp    vss        sky130_fd_pr__res_high_po    w=0.35   l=32.31                                                                    $ 30 kOhm, second-stage zero near 50 MHz for phase lead
+XCap       jp    vss              sky130_fd_pr__cap_mim_m3_1   w=6.92   l=6.92                                                                     $ 0.1 pF to ground, second stage integrates, crossover 38 to 50 MHz
 
 *---------------------------------------------------------------------------------------------------
 * Terminal n: class-A sink and common-gate input
 *---------------------------------------------------------------------------------------------------
 XMscn      n     vcn   xsn   vss  sky130_fd_pr__nfet_01v8_lvt  w=10     l=1     nf=1 as=2.9    ad=2.9    ps=20.58  pd=20.58        $ terminal sink cascode, matches the unit VDS
-XMsn       xsn   ib    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1      l=4     nf=1 as=0.29   ad=0.29   ps=2.58   pd=2.58   m=20  $ 250 kOhm, upper NMOS cascode gate about 0.2 V above VCN
+XMsn       xsn   ib    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1      l=4     nf=1 as=0.29   ad=0.29   ps=2.58   pd=2.58   m=20  $ terminal class-A sink, 5 ib, Vov 0.2 V, L 4 for low 1/f noise
 XMgn       fn    an    n     vss  sky130_fd_pr__nfet_01v8_lvt  w=20     l=0.15  nf=1 as=5.8    ad=5.8    ps=40.58  pd=40.58        $ common-gate input, L 0.15 for fT, carries 5 ib plus the input
 
 *---------------------------------------------------------------------------------------------------
@@ -71,8 +73,10 @@ XMlmn      mn    mn    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1      l=0.5   
 XMlon      on    mn    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1      l=0.5   nf=1 as=0.29   ad=0.29   ps=2.58   pd=2.58         $ mirror output, VDS matched to the diode so the offset is zero
 XMcsn      an    on    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1      l=0.5   nf=1 as=0.29   ad=0.29   ps=2.58   pd=2.58   m=6   $ second stage, same density as the mirror so the offset stays zero
 XMpun      an    pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8      l=1     nf=1 as=2.32   ad=2.32   ps=16.58  pd=16.58  m=3   $ second stage load, weak inversion so the gate can reach 1.47 V at ss
-XRzn       on    kn    vss        sky130_fd_pr__res_high_po    w=0.35   l=10.77                                                                    $ 10 kOhm nulling resistor, moves the Miller zero into the left half plane
-XCcn       kn    an               sky130_fd_pr__cap_mim_m3_1   w=4.18   l=4.18                                                                     $ 35 fF Miller capacitor, loop crossover 15 to 37 MHz
+XRzn       on    kn    vss        sky130_fd_pr__res_high_po    w=0.35   l=64.62                                                                    $ 60 kOhm, first-stage gain above the zero
+XCcn       kn    vss              sky130_fd_pr__cap_mim_m3_1   w=19.85  l=19.85                                                                    $ 0.8 pF to ground, dominant pole at op, zero at 3.3 MHz
+XRan       an    jn    vss        sky130_fd_pr__res_high_po    w=0.35   l=32.31                                                                    $ 30 kOhm, second-stage zero near 50 MHz for phase lead
+XCan       jn    vss              sky130_fd_pr__cap_mim_m3_1   w=6.92   l=6.92                                                                     $ 0.1 pF to ground, second stage integrates, crossover 38 to 50 MHz
 
 *---------------------------------------------------------------------------------------------------
 * Fold: p goes straight to z, n through the NMOS mirror

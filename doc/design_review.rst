@@ -138,3 +138,18 @@ A second reading of the plan and the specification raised two more cases.
        rather than a PTAT current in a resistor. The bench returns source and
        load to a fixed 0.80 V.
      - ``function`` prints vg_v (own row vg_level) and iin_dc_ua.
+
+3. Change to the test mode
+==========================
+
+The planned undegenerated g_n settles the oscillation near 0.1 to 0.2 V on z1.
+The integrating OTAs of this design reach a quarter of their tail at 45 mV, so
+at that amplitude they saturate and the test oscillation ran at 0.55 MHz
+against an fc of 1.01 MHz (``count`` at tt, first cut). The g_n pair was
+replaced by a relay current: ``testpair`` pushes I(ib) into z1 while the
+comparator output is high and pulls it out while it is low. The amplitude then
+settles where (4/pi) I(ib) / A equals g_p, about 45 mV at tt, ss_cold and
+ff_hot (section 1 with the comparator, plain ngspice). The comparator's delay and
+hysteresis add a small phase lag that pulls f_osc by about 1 %, which K absorbs.
+This change has not had a review of its own; it is covered by ``count`` at
+every corner.

@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-# fc/f_osc at tt, set from the tt test-mode run (1.0 until that run is made)
-K_TT = 1.0
+# fc/f_osc at tt: fc 1.0109 MHz over f_osc 0.98655 MHz, count bench at tt (schematic)
+K_TT = 1.0246
 
 CLOCK_HZ  = 10e6
 PERIODS   = 32
