@@ -30,7 +30,8 @@ def body():
     rig.emit("fc_mhz", fc / 1e6, "{:.5f}")
     rig.emit("k_ratio", fc / f_osc, "{:.5f}")
 
-    predicted = tester.predict_fc(result["count"], result["done"])
+    # the trim range is the tester's concern; the row judges the prediction itself
+    predicted = tester.characterise_fc(result["count"], result["done"])
     rig.emit("fc_pred_mhz", predicted / 1e6, "{:.5f}")
     rig.emit("count_error_pct", measure.count_error_pct(predicted, fc))
 

@@ -8,40 +8,40 @@ Rvg   vgs vg 10k
 Vtst  test 0 0
 Vtstb testb 0 {vdd}
 
-.subckt ibias out n=1
+.subckt ibias out vdd n=1
 Bi    vdd out i={n*0.125u*(temper+273.15)/300.15}
 Ri    vdd out 10meg
 .ends ibias
-.subckt icdi out i=4u
+.subckt icdi out vdd i=4u
 Bi    vdd out i={i*(temper+273.15)/300.15}
 Ri    vdd out 10meg
 .ends icdi
 
 * ---- section 1 ------------------------------------------------------------------
-Xi11  c11 icdi i=4u
-Xi12  c12 icdi i=4u
-Xb1a  b1a ibias n=79
-Xb1b  b1b ibias n=79
-Xb1q  b1q ibias n=20
-Xbtp  btp ibias n=9
-Xbtn  btn ibias n=4
+Xi11  c11 vdd icdi i=4u
+Xi12  c12 vdd icdi i=4u
+Xb1a  b1a vdd ibias n=79
+Xb1b  b1b vdd ibias n=79
+Xb1q  b1q vdd ibias n=20
+Xbtp  btp vdd ibias n=9
+Xbtn  btn vdd ibias n=4
 Xc11  p11 n11 z11 vg c11 vdd 0 cdin
 Xc12  p12 n12 z12 vg c12 vdd 0 cdin
 Xg111 z11 vg o1 o2 b1q testb vdd 0 ota2 u=16
 Xg112 z11 vg o3 b1a vdd vdd 0 ota u=63
 Xg122 z12 vg o4 b1b vdd vdd 0 ota u=63
 Xgp1  vg z11 z11 btp test vdd 0 ota u=9
-Xgn1  z11 vg btn test testb2 vdd 0 testpair
-Xcmp  z11 vg osc test ck vdd 0 comp
-Xck   ck ibias n=16
+Xgn1  z11 vg zref osc btn test testb2 vdd 0 testpair
+Xcmp  z11 zref osc test ck vdd 0 comp
+Xck   ck vdd ibias n=16
 
 * ---- section 2 ------------------------------------------------------------------
-Xi21  c21 icdi i=4u
-Xi22  c22 icdi i=4u
-Xb2a  b2a ibias n=78
-Xb2b  b2b ibias n=78
-Xb2q  b2q ibias n=9
-Xb2z  b2z ibias n=22
+Xi21  c21 vdd icdi i=4u
+Xi22  c22 vdd icdi i=4u
+Xb2a  b2a vdd ibias n=78
+Xb2b  b2b vdd ibias n=78
+Xb2q  b2q vdd ibias n=9
+Xb2z  b2z vdd ibias n=22
 Xc21  p21 n21 z21 zc21 vg c21 vdd 0 cdi
 Xc22  p22 n22 z22 vg c22 vdd 0 cdin
 Xg211 z21 vg o5 b2q vdd vdd 0 ota u=9
@@ -50,11 +50,11 @@ Xg222 z22 vg o7 b2b vdd vdd 0 ota u=78
 Xg221 z22 vg o8 b2z vdd vdd 0 ota u=22
 
 * ---- section 3 ------------------------------------------------------------------
-Xi31  c31 icdi i=6u
-Xi32  c32 icdi i=6u
-Xb3a  b3a ibias n=95
-Xb3b  b3b ibias n=95
-Xb3q  b3q ibias n=11
+Xi31  c31 vdd icdi i=6u
+Xi32  c32 vdd icdi i=6u
+Xb3a  b3a vdd ibias n=95
+Xb3b  b3b vdd ibias n=95
+Xb3q  b3q vdd ibias n=11
 Xc31  p31 n31 z31 zc31 vg c31 vdd 0 cdi
 Xc32  p32 n32 z32 vg c32 vdd 0 cdin
 Xg311 z31 vg o9 b3q vdd vdd 0 ota u=11

@@ -21,7 +21,8 @@ def body():
     control += [
         "save i(vload) i(vdd)",
         f"tran 5n {stop} 0 10n",
-        f"meas tran idd avg i(vdd) from={SETTLE} to={stop}",
+        f"meas tran idd_avg avg i(vdd) from={SETTLE} to={stop}",
+        'echo "idd = $&idd_avg"',
         "linearize i(vload)",
         "wrdata thd_out.txt i(vload)",
     ]

@@ -6,9 +6,10 @@
 * the degenerated g_p across z the oscillation settles where
 * (4/pi) ib / A = g_p, about 40 mV, set by a ratio of bias currents and U_T.
 * A 0.5 us kick out of z at the test edge starts it on chip; the tester cannot
-* reach IIN.
+* reach IIN. zref holds the DC level of z from normal mode for the comparator,
+* so that offsets of a few mV on z cannot park the relay on one side.
 
-.subckt testpair z vg osc ib test testb vdd vss
+.subckt testpair z vg zref osc ib test testb vdd vss
 
 * ---- test inverter -----------------------------------------------------------
 XMi1n testb test vss vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -45,8 +46,14 @@ XMa4  kb cb vdd vdd       sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29
 XMi3n k kb vss vss        sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMi3p k kb vdd vdd        sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* ---- kick: 2 x ib out of z while the pulse is high -----------------------------------
-XMks  z k kx vss          sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XMki  kx ib vss vss       sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* ---- kick: 6 x ib out of z while the pulse is high, about 75 mV on z1 ---------------
+* well above the comparator's hysteresis and offset, so every sample starts
+XMks  z k kx vss          sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMki  kx ib vss vss       sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=6 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* ---- comparator reference: z sampled while test is low, held while it is high --
+XMhn  z testb zref vss    sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMhp  z test zref vdd     sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XCh   zref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends testpair

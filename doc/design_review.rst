@@ -151,5 +151,8 @@ comparator output is high and pulls it out while it is low. The amplitude then
 settles where (4/pi) I(ib) / A equals g_p, about 45 mV at tt, ss_cold and
 ff_hot (section 1 with the comparator, plain ngspice). The comparator's delay and
 hysteresis add a small phase lag that pulls f_osc by about 1 %, which K absorbs.
-This change has not had a review of its own; it is covered by ``count`` at
-every corner.
+The comparator compares z1 with zref, a level of z1 sampled on a grounded MIM
+while TEST is low and held while it is high, because the DC level of z1 is set
+by offsets and can sit beyond the hysteresis from V_VG. This change has not had
+a review of its own; it is covered by ``count`` at every corner and by the
+mismatch samples of ``trimmed``, whose trim runs the test mode.

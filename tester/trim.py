@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-# fc/f_osc at tt: fc 1.0109 MHz over f_osc 0.98655 MHz, count bench at tt (schematic)
-K_TT = 1.0246
+# fc/f_osc at tt: fc 1.0109 MHz over f_osc 0.99932 MHz, count bench at tt (schematic)
+K_TT = 1.0116
 
 CLOCK_HZ  = 10e6
 PERIODS   = 32
@@ -47,6 +47,16 @@ def predict_fc(count, done, k=K_TT):
         raise TrimReject(f"COUNT {count} is below {COUNT_MIN}: fc at code 16 is above the trim range")
     if count > COUNT_MAX:
         raise TrimReject(f"COUNT {count} is above {COUNT_MAX}: fc at code 16 is below the trim range")
+    return k * PERIODS * CLOCK_HZ / int(count)
+
+
+def characterise_fc(count, done, k=K_TT):
+    """Centre frequency in Hz from any COUNT with DONE high, for characterisation only."""
+    k = _positive("k", k)
+    if done is not True and done is not np.True_ and done != 1:
+        raise TrimReject("DONE is low, so the test oscillation was never measured")
+    if isinstance(count, bool) or not isinstance(count, numbers.Integral) or not 0 < count < 1023:
+        raise TrimReject(f"COUNT reads {count!r}, not a count below saturation")
     return k * PERIODS * CLOCK_HZ / int(count)
 
 

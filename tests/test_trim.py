@@ -129,3 +129,16 @@ def test_command_line(capsys):
     assert trim.main(["320", "0"]) == 1
     assert trim.main(["x", "1"]) == 1
     assert trim.main(["320"]) == 2
+
+
+# ---- characterisation prediction -------------------------------------------------
+
+def test_characterise_fc_known_and_k_direction():
+    assert trim.characterise_fc(458, True, k=1.0) == pytest.approx(320e6 / 458)
+    assert trim.characterise_fc(320, True, k=1.02) == pytest.approx(1.02e6)
+
+
+@pytest.mark.parametrize("count, done", [(320, False), (0, True), (1023, True), ("320", True), (None, True)])
+def test_characterise_fc_rejects(count, done):
+    with pytest.raises(ValueError):
+        trim.characterise_fc(count, done)
