@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff cosim clean
+.PHONY: setup run test pytest signoff cosim plots clean
 
 # ---- build -------------------------------------------------------------------
 setup: cosim
@@ -32,6 +32,10 @@ signoff:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# ---- plots from the last signoff run (matplotlib) -----------------------------------
+plots:
+	$(PYTHON) doc/plot_response.py
 
 clean:
 	rm -rf build

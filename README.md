@@ -33,10 +33,39 @@ pick the trim code.
 ## 2. Results
 
 Every figure below is from the schematic (transistor level, junction areas, estimated wire
-loads), simulated by the named bench of `signoff/mekband.toml`. The rows that are not met yet
-are listed with their reason in `signoff/pending`.
+loads), simulated by the named bench of `signoff/mekband.toml`.
 
-RESULTS_TABLE
+The table below gives each row at its worst corner over tt, ss_cold and ff_hot, from
+`signoff run signoff/mekband.toml` (schematic). "Met" and "open" are the run's verdicts; every
+open row is in `signoff/pending` with its reason.
+
+| row | figure | limit | worst | state |
+|---|---|---|---|---|
+| function_typical | selectivity, 3 tones, code 16 | >= 30 dB at tt | 49.7 dB | met |
+| function | the same, every corner | >= 30 dB | 42.1 dB (ss_cold) | met |
+| centre_frequency | fc error after trim | <= 4 % | 0.33 % (tt), 18.4 % (ss_cold) | open |
+| rejection_low | below 0.45 MHz | >= 35 dB | 32.1 dB (ss_cold) | open |
+| rejection_high | 2.2 to 30 MHz | >= 35 dB | 38.4 dB (ff_hot) | met |
+| rejection_*_mismatch | 10 samples at tt | >= 35 dB | 37.1 / 37.5 dB | met |
+| gain | at 1 MHz after trim | 11.4 to 14.4 dB | 11.27 dB (ss_cold) | open |
+| passband_flatness | 0.85 to 1.18 MHz | <= 2 dB | 1.31 dB (tt), 12.8 dB (ss_cold) | open |
+| noise | input-referred, tt | <= 30 nA rms | 11.2 nA rms | met (stretch 15 met) |
+| thd | 2 uA peak, 1 MHz | <= 1 % | 0.73 % (ss_cold) | met |
+| test_count | count prediction | <= 1.5 % | 0.52 % (ss_cold) | met |
+| test_startup | TEST to settled z1 | <= 40 us | 5.4 us (ss_cold) | met |
+| power | tt, 1.8 V | <= 2.5 mW | 2.82 mW | open |
+| loop_stability | least phase margin | >= 45 deg | 60.5 deg (ff_hot) | met |
+| input_offset | V(IIN) - V_VG | <= 10 mV | 1.63 mV (ss_cold) | met |
+| output_dc | DC out of IOUT | <= 0.5 uA | 1.48 uA (ff_hot) | open |
+| vg_level | V_VG | 0.75 to 0.85 V | 0.780 to 0.827 V | met |
+| gm_rz | least of six integrators | >= 750 | 1102 (ff_hot) | met |
+| trim_step / down / up | bank law | 1.6 / 25 / 25 % | 1.59 / 25.35 / 23.79 % | up open |
+| model_match, counter, flow rows | | | not built | open |
+
+The passband after trim at the three corners (`make plots`, from the same run) is in
+`doc/response.png`.
+
+![response](doc/response.png)
 
 ## 3. Use
 
