@@ -7,18 +7,21 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: setup run test pytest signoff cosim plots clean
+.PHONY: setup python run test pytest signoff cosim plots readme clean
 
 # ---- build -------------------------------------------------------------------
-setup: cosim
+setup: python cosim
+
+python:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 cosim:
 	$(MAKE) -f rtl/cosim.mk cosim
 
-# ---- main job: the filter at tt ----------------------------------------------------
+# ---- main job: the filter at tt, no mismatch samples -------------------------------
 run: setup
 	$(SIGNOFF) sim signoff/mekband.toml function --corner tt
-	$(SIGNOFF) sim signoff/mekband.toml trimmed --corner tt
+	$(SIGNOFF) sim signoff/mekband.toml trimmed --corner tt --samples 0
 
 # ---- tests -----------------------------------------------------------------------------
 test: setup signoff pytest
@@ -33,9 +36,12 @@ signoff:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# ---- plots from the last signoff run (matplotlib) -----------------------------------
+# ---- documents from the last signoff run (make test) ------------------------------
 plots:
-	$(PYTHON) doc/plot_response.py
+	$(PYTHON) doc/plot_response.py build/signoff/mekband
+
+readme:
+	$(PYTHON) doc/results.py build/signoff/mekband
 
 clean:
 	rm -rf build

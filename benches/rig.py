@@ -15,6 +15,7 @@ TRIM_T = 27.0
 TRIM_VDD = 1.8
 TEST_RISE = 1e-6
 TEST_END = 84e-6
+CLOCK_HZ = 10e6
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -45,7 +46,7 @@ def code_levels(code, vdd):
 
 # ---- netlist -------------------------------------------------------------------
 
-def netlist(signal, counter=False, test_pulse=False, vdd=None):
+def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None):
     """Deck body: the filter, its sources and loads; signal lines drive IIN."""
     lines = [
         f".include {env('SIGNOFF_HEADER')}",
@@ -54,7 +55,7 @@ def netlist(signal, counter=False, test_pulse=False, vdd=None):
     if vdd is not None:
         # the tester's supply, for the edges and bridge thresholds too
         lines.append(f".param vdd={vdd}")
-    lines += [f".include {ROOT}/levels/{level}.spice" for level in LEVELS]
+    lines += levels or [f".include {ROOT}/levels/{level}.spice" for level in LEVELS]
     lines += [
         "* supply, reference current, controls",
         "Vdd   vdd 0 {vdd}",
@@ -97,6 +98,61 @@ def netlist(signal, counter=False, test_pulse=False, vdd=None):
     return lines
 
 
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def metered_levels(root=ROOT, levels=LEVELS, top="mekband"):
+    """Copies of the levels with each instance's vdd through its own 0 V source.
+
+    Returns the include lines and one meter per instance: its current vector,
+    its path below the top, and its subcircuit.
+    """
+    run_dir = env("SIGNOFF_DIR")
+    meters = {}
+    for level in levels:
+        with open(os.path.join(root, "levels", f"{level}.spice")) as handle:
+            lines = logical_lines(handle.read())
+        out, parent = [], None
+        for line in lines:
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                parent = words[1].lower()
+            elif words and words[0].lower().startswith(".ends"):
+                parent = None
+            elif words and parent and words[0][0] in "xX":
+                nodes = [w for w in words[1:] if "=" not in w]
+                cell, name = nodes[-1].lower(), words[0].lower()
+                if "vdd" in nodes[:-1]:
+                    words = [f"vdd_{name}" if w == "vdd" else w for w in words]
+                    out.append(f"Vm_{name} vdd vdd_{name} 0")
+                    meters.setdefault(parent, []).append((name, cell))
+                line = " ".join(words)
+            out.append(line)
+        with open(os.path.join(run_dir, f"metered_{level}.spice"), "w") as handle:
+            handle.write("\n".join(out) + "\n")
+
+    found = []
+
+    def walk(cell, path):
+        for name, child in meters.get(cell, []):
+            found.append((f"i(v.{path}.vm_{name})", f"{path}.{name}", child))
+            walk(child, f"{path}.{name}")
+
+    walk(top, "xdut")
+    if not found:
+        raise BenchError(f"no instance of {top} takes vdd in the levels")
+    includes = [f".include metered_{level}.spice" for level in levels]
+    return includes, found
+
+
 def cosim_files():
     """The counter's object and include in the run folder, by relative path."""
     run_dir = env("SIGNOFF_DIR")
@@ -131,23 +187,46 @@ def deck(title, body, control):
 
 # ---- running -------------------------------------------------------------------
 
-def run(name, text, timeout=3600):
+# ngspice's own forms of a failed run, anchored so that a deck title, node name
+# or figure that merely contains a word such as "error" passes
+ERROR_FORMS = re.compile(
+    r"^\s*(Error|ERROR)\b"
+    r"|^\s*doAnalyses:"
+    r"|\bsimulation\(s\) aborted"
+    r"|\bTimestep too small\b"
+    r"|\bsingular matrix\b"
+    r"|\bUnable to open\b"
+    r"|\bCould not find include file\b"
+    r"|\bmismatched XSPICE"
+    r"|^\s*MIF-ERROR\b",
+    re.M,
+)
+
+
+def check_log(name, log):
+    """Raise on the first line of a log in which ngspice reports a failure."""
+    match = ERROR_FORMS.search(log)
+    if match:
+        start = log.rfind("\n", 0, match.start()) + 1
+        end = log.find("\n", match.end())
+        raise BenchError(f"{name}: {log[start:end if end >= 0 else None].strip()}")
+
+
+def run(name, text):
+    # ngspice 45 ignores itl5, so no step count can bound a transient: each run
+    # ends at its stop time or at ngspice's own minimum-step abort.
     run_dir = env("SIGNOFF_DIR")
     path = os.path.join(run_dir, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir,
-                          capture_output=True, text=True, timeout=timeout)
+                          capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     with open(os.path.join(run_dir, f"{name}.log"), "w") as handle:
         handle.write(log)
     if proc.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {proc.returncode}); see {name}.log")
-    for bad in ("Error", "error:", "singular", "Timestep too small", "doAnalyses",
-                "Unable to open", "mismatched XSPICE", "aborted"):
-        if bad in log:
-            line = next(l for l in log.splitlines() if bad in l)
-            raise BenchError(f"{name}: {line.strip()}")
+    check_log(name, log)
     return log
 
 
@@ -196,13 +275,38 @@ def test_mode_run(name, temp, vdd, code=16):
     ]
     log = run(name, deck(f"{name}: test mode at {temp} C, {vdd} V", body, control))
     values = figures(log)
-    done_v, probe = need(values, "done_v", "probe_mv")
-    count = 0
-    for bit in range(10):
-        (level,) = need(values, f"count{bit}_v")
-        count += (level > vdd / 2) << bit
-    return {"count": count, "done": done_v > vdd / 2, "probe_mv": probe,
+    count, done = read_count(values, vdd)
+    (probe,) = need(values, "probe_mv")
+    return {"count": count, "done": done, "probe_mv": probe,
             "z1_file": os.path.join(env("SIGNOFF_DIR"), f"{name}_z1.txt")}
+
+
+def read_count(values, vdd):
+    """COUNT and DONE from the logic levels measured at the end of the window."""
+    levels = need(values, "done_v", *(f"count{bit}_v" for bit in range(10)))
+    if not all(-0.1 * vdd < level < 1.1 * vdd for level in levels):
+        raise BenchError(f"counter outputs outside 0..{vdd} V: {levels}")
+    done = levels[0] > vdd / 2
+    count = sum((level > vdd / 2) << bit for bit, level in enumerate(levels[1:]))
+    return count, done
+
+
+def settle_cycles(path=os.path.join(ROOT, "rtl", "counter.sv")):
+    """The counter's settle timer in clock periods, read from its source."""
+    with open(path) as handle:
+        found = re.findall(r"SETTLE_CYCLES\s*=\s*\d*'d(\d+)\s*;", handle.read())
+    if len(found) != 1:
+        raise BenchError(f"{path}: expected one SETTLE_CYCLES, found {len(found)}")
+    return int(found[0])
+
+
+def count_reach(settle_cycles):
+    """Largest COUNT that the window of a test-mode run can hold with DONE high."""
+    # TEST's two synchroniser flops, the settle timer, one oscillation period
+    # at the slowest trimmable fc (0.81 MHz) before the first counted edge
+    clock = 1 / CLOCK_HZ
+    start = TEST_RISE + (2 + settle_cycles) * clock + 1 / 0.81e6
+    return int((TEST_END - 0.1e-6 - start) / clock) - 2
 
 
 def trim():

@@ -156,3 +156,71 @@ while TEST is low and held while it is high, because the DC level of z1 is set
 by offsets and can sit beyond the hysteresis from V_VG. This change has not had
 a review of its own; it is covered by ``count`` at every corner and by the
 mismatch samples of ``trimmed``, whose trim runs the test mode.
+
+4. Review at the first landing
+==============================
+
+The circuit as built was read and measured at the first landing: the trim code
+swept in AC at each corner, one OTA's Gm over temperature with a PTAT tail,
+each block's supply current, and the relay test mode on a stand-in resonator.
+The test-mode change of section 3 was reviewed on its own at the same time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-12
+     - serious
+     - With TEST high at power-up, zref was held from the first moment near
+       0 V, OSC stayed high and DONE never rose. The same when TEST was raised
+       again 1 us after falling or within about 20 us of power-up.
+     - Test mode opens with an on-chip sample phase, started by the TEST edge
+       and by a power-on reset. Relay and kick stay off while comp follows
+       onto zref. Then zref is held, the kick is made and the relay enabled.
+     - ``testmode`` cases ramp, retest and early (own rows on DONE and the
+       count error at every corner).
+   * - DR-13
+     - serious
+     - comp's offset (sigma 14 mV at tt) was as large as the window in which
+       the relay oscillates, so about one die in seven would be rejected.
+     - comp is auto-zeroed onto zref in the sample phase, which leaves the
+       hold step.
+     - ``testmode`` cases with +-25 mV in series at comp's input. Own row on
+       comp's residual offset over the mismatch samples.
+   * - DR-14
+     - serious
+     - At a fixed code fc moved -16.8 % at ss_cold and +8.4 % at ff_hot from
+       the 27 C trim point, because the OTA's Gm per tail current followed
+       T^-0.52 instead of T^-1.
+     - Pair and degeneration in weak inversion and tracking, mirrors whose
+       gain holds over temperature and supply.
+     - ``ota`` prints Gm over -40 to 85 C and 1.62 to 1.98 V at each process
+       (own rows ota_gm_temp, ota_gm_supply). ``trimmed`` at every corner.
+   * - DR-15
+     - serious
+     - After trim, 6 of the 10 mismatch samples left the passband limits,
+       which gated only at the corners. Kit devices with m= and no mult=
+       drew one unit's spread for all copies.
+     - Every m= on a kit device carries mult=. The devices that set each
+       section's omega0, Q and zero are sized to track within 0.5 %.
+     - ``trimmed`` on the 10 samples (own rows centre_frequency_mismatch,
+       gain_mismatch, passband_flatness_mismatch, input_offset_mismatch).
+   * - DR-16
+     - serious
+     - Power was 2.82 mW at tt against 2.5 mW. The six differencing inputs took
+       701 uA and each OTA drew 8.3 ib, 1.5 ib of it bias overhead.
+     - The unused n inputs of the second cell of each section removed, class-A
+       bias and OTA overhead cut.
+     - ``thd`` prints power_mw and the supply current of every block.
+   * - DR-17
+     - minor
+     - The tester's code at 27 C on ss sat 1.6 codes below the AC centre,
+       because the relay frequency error moves with comp's delay and
+       hysteresis.
+     - The trim point itself is judged.
+     - ``trimmed`` prints fc_point_error_pct (own row trim_point).

@@ -11,15 +11,16 @@ import numpy as np
 # fc/f_osc at tt: fc 1.0109 MHz over f_osc 0.99932 MHz, count bench at tt (schematic)
 K_TT = 1.0116
 
-CLOCK_HZ  = 10e6
-PERIODS   = 32
-COUNT_MIN = 242
-COUNT_MAX = 399
-TARGET_HZ = 1e6
-STEP      = 1 / 63
-CODE_NOM  = 16
-CODE_MIN  = 0
-CODE_MAX  = 31
+CLOCK_HZ        = 10e6
+PERIODS         = 32
+COUNT_MIN       = 242
+COUNT_MAX       = 399
+COUNT_SATURATED = 1023
+TARGET_HZ       = 1e6
+STEP            = 1 / 63
+CODE_NOM        = 16
+CODE_MIN        = 0
+CODE_MAX        = 31
 
 
 class TrimReject(ValueError):
@@ -32,32 +33,32 @@ def _positive(name, value):
     return float(value)
 
 
-def predict_fc(count, done, k=K_TT):
-    """Centre frequency in Hz predicted from COUNT and DONE at code 16."""
-    k = _positive("k", k)
+def _done(done):
     if isinstance(done, (bool, np.bool_)) or (isinstance(done, numbers.Integral) and done in (0, 1)):
-        done = bool(done)
-    else:
-        raise TrimReject(f"DONE reads {done!r}, not 0 or 1")
-    if not done:
+        return bool(done)
+    raise TrimReject(f"DONE reads {done!r}, not 0 or 1")
+
+
+def characterise_fc(count, done, k=K_TT):
+    """Centre frequency in Hz from any COUNT below saturation with DONE high."""
+    k = _positive("k", k)
+    if not _done(done):
         raise TrimReject("DONE is low, so the test oscillation was never measured")
-    if isinstance(count, bool) or not isinstance(count, numbers.Integral):
+    if isinstance(count, (bool, np.bool_)) or not isinstance(count, numbers.Integral):
         raise TrimReject(f"COUNT reads {count!r}, not an integer")
+    if not 0 < count < COUNT_SATURATED:
+        raise TrimReject(f"COUNT {count} is not a count below saturation")
+    return k * PERIODS * CLOCK_HZ / int(count)
+
+
+def predict_fc(count, done, k=K_TT):
+    """Centre frequency in Hz predicted from COUNT and DONE at code 16, in the trim range."""
+    fc_hz = characterise_fc(count, done, k)
     if count < COUNT_MIN:
         raise TrimReject(f"COUNT {count} is below {COUNT_MIN}: fc at code 16 is above the trim range")
     if count > COUNT_MAX:
         raise TrimReject(f"COUNT {count} is above {COUNT_MAX}: fc at code 16 is below the trim range")
-    return k * PERIODS * CLOCK_HZ / int(count)
-
-
-def characterise_fc(count, done, k=K_TT):
-    """Centre frequency in Hz from any COUNT with DONE high, for characterisation only."""
-    k = _positive("k", k)
-    if done is not True and done is not np.True_ and done != 1:
-        raise TrimReject("DONE is low, so the test oscillation was never measured")
-    if isinstance(count, bool) or not isinstance(count, numbers.Integral) or not 0 < count < 1023:
-        raise TrimReject(f"COUNT reads {count!r}, not a count below saturation")
-    return k * PERIODS * CLOCK_HZ / int(count)
+    return fc_hz
 
 
 def trim_code(fc_hz, b=STEP):

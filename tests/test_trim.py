@@ -138,7 +138,18 @@ def test_characterise_fc_known_and_k_direction():
     assert trim.characterise_fc(320, True, k=1.02) == pytest.approx(1.02e6)
 
 
-@pytest.mark.parametrize("count, done", [(320, False), (0, True), (1023, True), ("320", True), (None, True)])
+@pytest.mark.parametrize("count, done", [(320, False), (0, True), (1023, True), ("320", True), (None, True),
+                                         (320, 1.0), (320, "1"), (320, 2), (True, True)])
 def test_characterise_fc_rejects(count, done):
-    with pytest.raises(ValueError):
+    with pytest.raises(TrimReject):
         trim.characterise_fc(count, done)
+
+
+def test_characterise_fc_reaches_past_the_trim_range():
+    assert trim.characterise_fc(241, True, k=1.0) == pytest.approx(320e6 / 241)
+    assert trim.characterise_fc(1022, True, k=1.0) == pytest.approx(320e6 / 1022)
+
+
+def test_predict_is_characterise_within_the_range():
+    for count in (242, 320, 399):
+        assert predict_fc(count, True) == trim.characterise_fc(count, True)

@@ -1,0 +1,160 @@
+# ==============================================================================
+# test_rig.py    log checks and counter readout of the bench rig
+# ==============================================================================
+
+import pytest
+
+from benches import rig
+from tester import trim
+
+
+# ---- ngspice logs ------------------------------------------------------------
+
+GOOD_LOG = """Circuit: * error budget: test mode at 27 C
+count_error_pct = 0.52
+node xdut.erroramp settled
+Note: No compatibility mode selected!
+"""
+
+
+def test_good_log_passes_though_words_contain_error():
+    rig.check_log("good", GOOD_LOG)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(xdut.z9)",
+    "Error on line 12 : xq1 a b c nomodel",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06, timestep = 1.25e-20",
+    "tran simulation(s) aborted",
+    "Warning: singular matrix:  check node xdut.fp",
+    "Unable to open file counter_cosim.inc",
+    "Error: mismatched XSPICE/co-simulator input counts",
+])
+def test_bad_log_fails_and_names_the_line(line):
+    with pytest.raises(rig.BenchError, match="bad: "):
+        rig.check_log("bad", GOOD_LOG + line + "\nngspice-45 done\n")
+    with pytest.raises(rig.BenchError) as caught:
+        rig.check_log("bad", line + "\n" + GOOD_LOG)
+    assert line.strip() in str(caught.value)
+
+
+# ---- counter readout ---------------------------------------------------------
+
+def levels(count, done, vdd=1.8):
+    values = {"done_v": vdd if done else 0.0}
+    for bit in range(10):
+        values[f"count{bit}_v"] = vdd if (count >> bit) & 1 else 0.0
+    return values
+
+
+@pytest.mark.parametrize("count", [1, 242, 320, 399, 512, 1023])
+def test_read_count_known_words(count):
+    assert rig.read_count(levels(count, True), 1.8) == (count, True)
+
+
+def test_read_count_msb_is_count9():
+    values = levels(0, True, vdd=1.62)
+    values["count9_v"] = 1.62
+    assert rig.read_count(values, 1.62) == (512, True)
+
+
+def test_done_low_is_rejected_by_the_tester():
+    count, done = rig.read_count(levels(0, False), 1.8)
+    assert not done
+    with pytest.raises(trim.TrimReject, match="DONE is low"):
+        trim.procedure(count, done)
+
+
+def test_read_count_missing_or_garbled_fails():
+    values = levels(320, True)
+    del values["count4_v"]
+    with pytest.raises(rig.BenchError, match="count4_v"):
+        rig.read_count(values, 1.8)
+    values = levels(320, True)
+    values["done_v"] = 7.0
+    with pytest.raises(rig.BenchError, match="outside"):
+        rig.read_count(values, 1.8)
+
+
+# ---- window ----------------------------------------------------------------------
+
+def test_window_holds_the_trim_range():
+    reach = rig.count_reach(rig.settle_cycles())
+    assert reach >= trim.COUNT_MAX
+
+
+def test_window_reach_known_answer_and_direction():
+    # 1 us + 322 clocks + 1.235 us = 34.43 us; (83.9 - 34.43) us / 100 ns = 494
+    assert rig.count_reach(320) == pytest.approx(492, abs=1)
+    assert rig.count_reach(400) == rig.count_reach(320) - 80
+
+
+def test_a_count_above_the_reach_never_shows():
+    # the counter shows COUNT only with DONE, so a slower oscillation reads as
+    # DONE low with COUNT 0, and the tester rejects the die
+    count, done = rig.read_count(levels(0, False), 1.8)
+    assert (count, done) == (0, False)
+    with pytest.raises(trim.TrimReject, match="DONE is low"):
+        trim.procedure(count, done)
+    with pytest.raises(trim.TrimReject, match="DONE is low"):
+        trim.characterise_fc(count, done)
+
+
+def test_settle_cycles_garbled_source_fails(tmp_path):
+    source = tmp_path / "counter.sv"
+    source.write_text("localparam logic [8:0] SETTLE = 9'd320;\n")
+    with pytest.raises(rig.BenchError, match="SETTLE_CYCLES"):
+        rig.settle_cycles(str(source))
+    source.write_text("localparam logic [8:0] SETTLE_CYCLES = 9'd320;\n")
+    assert rig.settle_cycles(str(source)) == 320
+
+
+# ---- supply meters ---------------------------------------------------------------
+
+LEVEL_TEXT = """.subckt pair a b vdd vss
+X1 a n vdd vss leaf w=1
+X2 n b vdd
++ vss leaf
+.ends pair
+.subckt top a b vdd vss
+Xp a b vdd vss pair
+Xq a vss vss leaf
+.ends top
+"""
+
+
+def test_meters_known_tree(tmp_path, monkeypatch):
+    (tmp_path / "levels").mkdir()
+    (tmp_path / "levels" / "demo.spice").write_text(LEVEL_TEXT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    includes, meters = rig.metered_levels(str(tmp_path), ["demo"], "top")
+    assert includes == [".include metered_demo.spice"]
+    assert meters == [("i(v.xdut.vm_xp)", "xdut.xp", "pair"),
+                      ("i(v.xdut.xp.vm_x1)", "xdut.xp.x1", "leaf"),
+                      ("i(v.xdut.xp.vm_x2)", "xdut.xp.x2", "leaf")]
+    text = (tmp_path / "metered_demo.spice").read_text()
+    assert "Vm_x2 vdd vdd_x2 0" in text
+    assert "X2 n b vdd_x2 vss leaf" in text
+    assert "X1 a n vdd_x1 vss leaf w=1" in text
+    assert "Xq a vss vss leaf" in text
+
+
+def test_meters_of_the_real_levels(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    _, meters = rig.metered_levels()
+    paths = [path for _, path, _ in meters]
+    assert len(paths) == len(set(paths))
+    for block in ("xdut.xbank", "xdut.xref", "xdut.xs1", "xdut.xs2", "xdut.xs3", "xdut.xcmp"):
+        assert block in paths
+    for level in rig.LEVELS:
+        for line in rig.logical_lines((tmp_path / f"metered_{level}.spice").read_text()):
+            if line[:1] in "xX":
+                assert " vdd " not in f" {line} "
+
+
+def test_meters_without_supply_fail(tmp_path, monkeypatch):
+    (tmp_path / "levels").mkdir()
+    (tmp_path / "levels" / "demo.spice").write_text(".subckt top a vss\nX1 a vss leaf\n.ends top\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(rig.BenchError, match="top"):
+        rig.metered_levels(str(tmp_path), ["demo"], "top")
