@@ -27,7 +27,8 @@ def body():
         'echo "idd = $&idd_avg"',
     ]
     for number, (vector, _, _) in enumerate(meters):
-        control.append(f"meas tran meter{number} avg {vector} from={SETTLE} to={stop}")
+        control.append(f"meas tran meter{number}_avg avg {vector} from={SETTLE} to={stop}")
+        control.append(f'echo "meter{number} = $&meter{number}_avg"')
     control += ["linearize i(vload)", "wrdata thd_out.txt i(vload)"]
     log = rig.run("thd", rig.deck("thd: full scale after trim", lines, control))
     values = rig.figures(log)
