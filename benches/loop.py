@@ -21,10 +21,18 @@ import sys
 # Loops, sources and bias
 # ------------------------------------------------------------------------------
 
+IB_UA = 4.0
+
+# Each cell at the sizes of its instances in the levels.
 LOOPS = {
-    "cdi":     {"ports": ["p", "n", "z", "zc", "vg", "ib", "vdd", "vss"], "terminals": ["p", "n"], "ib_ua": [4.0, 6.0]},
-    "cdin":    {"ports": ["p", "n", "z", "vg", "ib", "vdd", "vss"],       "terminals": ["p", "n"], "ib_ua": [4.0, 6.0]},
-    "cfollow": {"ports": ["in", "out", "vg", "ib", "vdd", "vss"],         "terminals": ["in"],     "ib_ua": [2.0, 5.0]},
+    "cdi":      {"ports": ["p", "n", "z", "zc", "vg", "ib", "vdd", "vss"], "terminals": ["p", "n"],
+                 "uses": ["sinkp=6 sinkn=23 leg=12", "sinkp=17 sinkn=30 leg=18"]},
+    "cdin":     {"ports": ["p", "n", "z", "vg", "ib", "vdd", "vss"],       "terminals": ["p", "n"],
+                 "uses": ["sinkp=6 sinkn=22 leg=12"]},
+    "conveyor": {"ports": ["p", "z", "vg", "ib", "vdd", "vss"],            "terminals": ["p"],
+                 "uses": ["sink=21 leg=12", "sink=23 leg=12", "sink=29 leg=18"]},
+    "cfollow":  {"ports": ["in", "out", "vg", "ib", "vdd", "vss"],         "terminals": ["in"],
+                 "uses": ["sink=8 leg=6", "sink=21 leg=6"], "dump": ["sink=21 leg=6"]},
 }
 
 # Worst sources at a terminal: the filter input and an OTA output.
@@ -66,12 +74,13 @@ def cut(subckt, cell, terminal):
     name = f"{cell}_cut_{terminal}"
     header = lines[0].split()
     header[1] = name
-    lines[0] = " ".join(header) + " probe_sense"
+    first = next((k for k, token in enumerate(header) if "=" in token), len(header))
+    lines[0] = " ".join(header[:first] + ["probe_sense"] + header[first:])
     lines[-1] = f".ends {name}"
     return name, "\n".join(lines)
 
 
-def deck(header, subckt, name, cell, terminal, source, ib_ua, temp, data):
+def deck(header, subckt, name, cell, terminal, source, use, temp, data):
     r_src, c_src = SOURCES[source]
     ptat = (float(temp) + 273.15) / 300.15
     pins = []
@@ -79,6 +88,9 @@ def deck(header, subckt, name, cell, terminal, source, ib_ua, temp, data):
     for port in LOOPS[cell]["ports"]:
         if port == "vss":
             pins.append("0")
+        elif port in OUTPUTS and use in LOOPS[cell].get("dump", []):
+            # the R1 follower's output is tied to VDD in section 3
+            pins.append("vdd")
         elif port in OUTPUTS:
             pins.append(port)
             body.append(f"V{port} {port} 0 0.8")
@@ -97,14 +109,14 @@ Vdd vdd 0 {{vdd}}
 Vref vref 0 0.8
 Rvg vref vg 10k
 Vsrc vsrc 0 0.8
-Iib vdd ib {ib_ua * ptat:.4f}u
+Iib vdd ib {IB_UA * ptat:.4f}u
 Rs {terminal} vsrc {r_src}
 Cs {terminal} 0 {c_src}
 Cx {terminal} 0 {C_TERMINAL}
 {body}
 Vprobe sense {terminal} dc 0 ac 0
 Iprobe 0 {terminal} dc 0 ac 0
-X1 {' '.join(pins)} sense {name}
+X1 {' '.join(pins)} sense {name} {use}
 .control
 set num_threads=1
 op
@@ -169,15 +181,15 @@ def main():
         subckt = subckt_text(netlist, cell)
         for terminal in spec["terminals"]:
             name, copy = cut(subckt, cell, terminal)
-            for ib_ua in spec["ib_ua"]:
+            for index, use in enumerate(spec["uses"]):
                 for source in SOURCES:
-                    tag = f"{cell}_{terminal}_{source}_ib{ib_ua:g}"
+                    tag = f"{cell}_{terminal}_{source}_use{index}"
                     data = os.path.join(workdir, f"loop_{tag}.txt")
                     path = os.path.join(workdir, f"loop_{tag}.sp")
                     if os.path.exists(data):
                         os.remove(data)
                     with open(path, "w") as handle:
-                        handle.write(deck(header, copy, name, cell, terminal, source, ib_ua, temp, data))
+                        handle.write(deck(header, copy, name, cell, terminal, source, use, temp, data))
                     run = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
                     with open(path[:-3] + ".log", "w") as handle:
                         handle.write(run.stdout + run.stderr)

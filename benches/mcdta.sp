@@ -25,8 +25,8 @@ Xb1b  b1b vdd ibias n=79
 Xb1q  b1q vdd ibias n=20
 Xbtp  btp vdd ibias n=9
 Xbtn  btn vdd ibias n=4
-Xc11  p11 n11 z11 vg c11 vdd 0 cdin
-Xc12  p12 n12 z12 vg c12 vdd 0 cdin
+Xc11  p11 n11 z11 vg c11 vdd 0 cdin sinkp=6 sinkn=22 leg=12
+Xc12  p12 z12 vg c12 vdd 0 conveyor sink=21 leg=12
 Xg111 z11 vg o1 o2 b1q testb vdd 0 ota2 u=16
 Xg112 z11 vg o3 b1a vdd vdd 0 ota u=63
 Xg122 z12 vg o4 b1b vdd vdd 0 ota u=63
@@ -42,21 +42,21 @@ Xb2a  b2a vdd ibias n=78
 Xb2b  b2b vdd ibias n=78
 Xb2q  b2q vdd ibias n=9
 Xb2z  b2z vdd ibias n=22
-Xc21  p21 n21 z21 zc21 vg c21 vdd 0 cdi
-Xc22  p22 n22 z22 vg c22 vdd 0 cdin
+Xc21  p21 n21 z21 zc21 vg c21 vdd 0 cdi sinkp=6 sinkn=23 leg=12
+Xc22  p22 z22 vg c22 vdd 0 conveyor sink=23 leg=12
 Xg211 z21 vg o5 b2q vdd vdd 0 ota u=9
 Xg212 z21 vg o6 b2a vdd vdd 0 ota u=78
 Xg222 z22 vg o7 b2b vdd vdd 0 ota u=78
 Xg221 z22 vg o8 b2z vdd vdd 0 ota u=22
 
 * ---- section 3 ------------------------------------------------------------------
-Xi31  c31 vdd icdi i=6u
-Xi32  c32 vdd icdi i=6u
+Xi31  c31 vdd icdi i=4u
+Xi32  c32 vdd icdi i=4u
 Xb3a  b3a vdd ibias n=95
 Xb3b  b3b vdd ibias n=95
 Xb3q  b3q vdd ibias n=11
-Xc31  p31 n31 z31 zc31 vg c31 vdd 0 cdi
-Xc32  p32 n32 z32 vg c32 vdd 0 cdin
+Xc31  p31 n31 z31 zc31 vg c31 vdd 0 cdi sinkp=17 sinkn=30 leg=18
+Xc32  p32 z32 vg c32 vdd 0 conveyor sink=29 leg=18
 Xg311 z31 vg o9 b3q vdd vdd 0 ota u=11
 Xg312 z31 vg o10 b3a vdd vdd 0 ota u=95
 Xg322 z32 vg o11 o12 b3b vdd vdd 0 ota2 u=95
@@ -65,15 +65,12 @@ Xg322 z32 vg o11 o12 b3b vdd vdd 0 ota2 u=95
 Rp11  p11 vgs 100k
 Rn11  n11 vgs 100k
 Rp12  p12 vgs 100k
-Rn12  n12 vgs 100k
 Rp21  p21 vgs 100k
 Rn21  n21 vgs 100k
 Rp22  p22 vgs 100k
-Rn22  n22 vgs 100k
 Rp31  p31 vgs 100k
 Rn31  n31 vgs 100k
 Rp32  p32 vgs 100k
-Rn32  n32 vgs 100k
 Vzc21 zc21 0 0.8
 Vzc31 zc31 0 0.8
 Vo1   o1 0 0.8

@@ -115,15 +115,15 @@ XMPC2A yc2a pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.5
 XMCC2A c2a  pcas yc2a vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=32 mult=32
 XMPC2B yc2b pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
 XMCC2B c2b  pcas yc2b vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=32 mult=32
-XMPC3A yc3a pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=48 mult=48
-XMCC3A c3a  pcas yc3a vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=48 mult=48
-XMPC3B yc3b pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=48 mult=48
-XMCC3B c3b  pcas yc3b vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=48 mult=48
+XMPC3A yc3a pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XMCC3A c3a  pcas yc3a vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=32 mult=32
+XMPC3B yc3b pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XMCC3B c3b  pcas yc3b vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=32 mult=32
 
-XMPF1  yf1  pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=40 mult=40
-XMCF1  f1   pcas yf1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=40 mult=40
-XMPF2  yf2  pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=40 mult=40
-XMCF2  f2   pcas yf2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=40 mult=40
+XMPF1  yf1  pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XMCF1  f1   pcas yf1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=32 mult=32
+XMPF2  yf2  pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=32 mult=32
+XMCF2  f2   pcas yf2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=32 mult=32
 
 XMPVR  yvr  pgu  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=40 mult=40
 XMCVR  vr   pcas yvr vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58 m=40 mult=40

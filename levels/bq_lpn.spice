@@ -8,12 +8,12 @@
 .subckt bq_lpn in out vg b3a b3b b3q c3a c3b f1 f2 vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
-Xm1   in n1 z1 x n1 p2 vg c3a b3q b3a vdd vss mcdta u1=11 u2=95
+Xm1   in n1 z1 x n1 p2 vg c3a b3q b3a vdd vss mcdta u1=11 u2=95 sinkp=17 sinkn=30 leg=18
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=2.797
 XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=127.83 l=127.83
 
 * ---- integrator 2 ------------------------------------------------------------
-Xc2   p2 n2 z2 vg c3b vdd vss cdin
+Xc2   p2 z2 vg c3b vdd vss conveyor sink=29 leg=18
 Xg22  z2 vg n1 out b3b vdd vdd vss ota2 u=95
 XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=2.797
 XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=127.83 l=127.83
@@ -44,8 +44,8 @@ XR1d  r1c r1d vss sky130_fd_pr__res_high_po w=1 l=4
 XR1e  r1d r1e vss sky130_fd_pr__res_high_po w=1 l=4
 XR1f  r1e r1f vss sky130_fd_pr__res_high_po w=1 l=4
 XR1g  r1f r1 vss sky130_fd_pr__res_high_po w=1 l=4
-Xf1   r2 out vg f1 vdd vss cfollow
-Xf2   r1 vdd vg f2 vdd vss cfollow
+Xf1   r2 out vg f1 vdd vss cfollow sink=8 leg=6
+Xf2   r1 vdd vg f2 vdd vss cfollow sink=21 leg=6
 
 * ---- estimated wire loads ------------------------------------------------------
 Cw1   z1 vss 60f

@@ -6,14 +6,14 @@
 * MCDTAs", Section 2.1. mcdta has the Z-copy output, mcdtan has none.
 * u1, u2: bias units of each OTA, which scale its devices to one current density.
 
-.subckt mcdta p n z zc x1 x2 vg icdi ib1 ib2 vdd vss u1=64 u2=64
-Xcdi p n z zc vg icdi vdd vss cdi
+.subckt mcdta p n z zc x1 x2 vg icdi ib1 ib2 vdd vss u1=64 u2=64 sinkp=20 sinkn=20 leg=12
+Xcdi p n z zc vg icdi vdd vss cdi sinkp={sinkp} sinkn={sinkn} leg={leg}
 Xg1  z vg x1 ib1 vdd vdd vss ota u={u1}
 Xg2  z vg x2 ib2 vdd vdd vss ota u={u2}
 .ends mcdta
 
-.subckt mcdtan p n z x1 x2 vg icdi ib1 ib2 vdd vss u1=64 u2=64
-Xcdi p n z vg icdi vdd vss cdin
+.subckt mcdtan p z x1 x2 vg icdi ib1 ib2 vdd vss u1=64 u2=64 sink=20 leg=12
+Xcdi p z vg icdi vdd vss conveyor sink={sink} leg={leg}
 Xg1  z vg x1 ib1 vdd vdd vss ota u={u1}
 Xg2  z vg x2 ib2 vdd vdd vss ota u={u2}
 .ends mcdtan
