@@ -31,7 +31,7 @@ Cbn    bsn   0     0.5p
 Ibn    0     bsn   dc 0 ac 0
 Vbn    bsn   bn    0
 Vbz    bz    0     dc 0.8 ac 0
-Xb     bp bn bz vg bib vdd 0 cdin sinkp=6 sinkn=22 leg=12
+Xb     bp bn bz vg bib vdd 0 cdin sinkp=9 sinkn=22 leg=12
 
 * ---- conveyor as in section 3 -----------------------------------------------------
 Bcib   vdd   cib   i={4u*(temper+273.15)/300.15}
@@ -49,7 +49,7 @@ Cdin   dsin  0     0.5p
 Idin   0     dsin  dc 0 ac 0
 Vdin   dsin  din   0
 Vdout  dout  0     dc 0.8 ac 0
-Xd     din dout vg dib vdd 0 cfollow sink=8 leg=6
+Xd     din dout vg dib vdd 0 cfollow sink=10 leg=6
 
 .control
 set num_threads=1

@@ -26,13 +26,13 @@ IB_UA = 4.0
 # Each cell at the sizes of its instances in the levels.
 LOOPS = {
     "cdi":      {"ports": ["p", "n", "z", "zc", "vg", "ib", "vdd", "vss"], "terminals": ["p", "n"],
-                 "uses": ["sinkp=6 sinkn=23 leg=12", "sinkp=17 sinkn=30 leg=18"]},
+                 "uses": ["sinkp=9 sinkn=23 leg=12", "sinkp=17 sinkn=30 leg=18"]},
     "cdin":     {"ports": ["p", "n", "z", "vg", "ib", "vdd", "vss"],       "terminals": ["p", "n"],
-                 "uses": ["sinkp=6 sinkn=22 leg=12"]},
+                 "uses": ["sinkp=9 sinkn=22 leg=12"]},
     "conveyor": {"ports": ["p", "z", "vg", "ib", "vdd", "vss"],            "terminals": ["p"],
                  "uses": ["sink=21 leg=12", "sink=23 leg=12", "sink=29 leg=18"]},
     "cfollow":  {"ports": ["in", "out", "vg", "ib", "vdd", "vss"],         "terminals": ["in"],
-                 "uses": ["sink=8 leg=6", "sink=21 leg=6"], "dump": ["sink=21 leg=6"]},
+                 "uses": ["sink=10 leg=6", "sink=21 leg=6"], "dump": ["sink=21 leg=6"]},
 }
 
 # Worst sources at a terminal: the filter input and an OTA output.

@@ -25,7 +25,7 @@ Xb1b  b1b vdd ibias n=79
 Xb1q  b1q vdd ibias n=20
 Xbtp  btp vdd ibias n=9
 Xbtn  btn vdd ibias n=4
-Xc11  p11 n11 z11 vg c11 vdd 0 cdin sinkp=6 sinkn=22 leg=12
+Xc11  p11 n11 z11 vg c11 vdd 0 cdin sinkp=9 sinkn=22 leg=12
 Xc12  p12 z12 vg c12 vdd 0 conveyor sink=21 leg=12
 Xg111 z11 vg o1 o2 b1q testb vdd 0 ota2 u=16
 Xg112 z11 vg o3 b1a vdd vdd 0 ota u=63
@@ -42,7 +42,7 @@ Xb2a  b2a vdd ibias n=78
 Xb2b  b2b vdd ibias n=78
 Xb2q  b2q vdd ibias n=9
 Xb2z  b2z vdd ibias n=22
-Xc21  p21 n21 z21 zc21 vg c21 vdd 0 cdi sinkp=6 sinkn=23 leg=12
+Xc21  p21 n21 z21 zc21 vg c21 vdd 0 cdi sinkp=9 sinkn=23 leg=12
 Xc22  p22 z22 vg c22 vdd 0 conveyor sink=23 leg=12
 Xg211 z21 vg o5 b2q vdd vdd 0 ota u=9
 Xg212 z21 vg o6 b2a vdd vdd 0 ota u=78

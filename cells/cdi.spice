@@ -27,9 +27,9 @@ XMwp      pw    pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1 
 * ---- terminal p --------------------------------------------------------------
 XMscp     p     vcn   xsp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    m={sinkp} mult={sinkp}         nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
 XMsp      xsp   ib    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    m={sinkp} mult={sinkp}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
-XMgp      fp    ap    p     vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 m={sinkp} mult={sinkp}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ short for fT
+XMgp      fp    ap    p     vss  sky130_fd_pr__nfet_01v8_lvt w={sinkp} l=0.15 nf=1 as={0.29*sinkp} ad={0.29*sinkp} ps={2*sinkp+0.58} pd={2*sinkp+0.58} $ short for fT
 XMtp      up    pr    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=3    m={sinkp+leg} mult={sinkp+leg} nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
-XMtcp     fp    vcp   up    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m={sinkp+leg} mult={sinkp+leg} nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMtcp     fp    vcp   up    vdd  sky130_fd_pr__pfet_01v8_lvt w={sinkp+leg} l=1 nf=1 as={0.29*(sinkp+leg)} ad={0.29*(sinkp+leg)} ps={2*(sinkp+leg)+0.58} pd={2*(sinkp+leg)+0.58}
 
 * ---- loop amplifier p --------------------------------------------------------
 XMatp     tap   pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
@@ -47,9 +47,9 @@ XCap      jp    vss              sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92      
 * ---- terminal n --------------------------------------------------------------
 XMscn     n     vcn   xsn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    m={sinkn} mult={sinkn}         nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
 XMsn      xsn   ib    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    m={sinkn} mult={sinkn}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
-XMgn      fn    an    n     vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 m={sinkn} mult={sinkn}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMgn      fn    an    n     vss  sky130_fd_pr__nfet_01v8_lvt w={sinkn} l=0.15 nf=1 as={0.29*sinkn} ad={0.29*sinkn} ps={2*sinkn+0.58} pd={2*sinkn+0.58}
 XMtn      un    pr    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=3    m={sinkn+leg} mult={sinkn+leg} nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
-XMtcn     fn    vcp   un    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m={sinkn+leg} mult={sinkn+leg} nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMtcn     fn    vcp   un    vdd  sky130_fd_pr__pfet_01v8_lvt w={sinkn+leg} l=1 nf=1 as={0.29*(sinkn+leg)} ad={0.29*(sinkn+leg)} ps={2*(sinkn+leg)+0.58} pd={2*(sinkn+leg)+0.58}
 
 * ---- loop amplifier n --------------------------------------------------------
 XMatn     tan   pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
@@ -76,14 +76,14 @@ XMnmip    xip   dp    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=1    m={le
 XMnmop    xop   dp    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=1    m={leg/6} mult={leg/6} nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
 XMncop    wop   vcn   xop   vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5  m={leg/6} mult={leg/6} nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
 XMncqp    ep    vcr   wop   vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5  m={leg/6} mult={leg/6} nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
-XMpcip    ep    vcp   yip   vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=0.5  m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98
-XMpmip    yip   ep    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8  l=0.5  m={leg/6} mult={leg/6} nf=1 as=0.522 ad=0.522 ps=4.18  pd=4.18
-XMpmz     yz    ep    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8  l=0.5  m={leg/6} mult={leg/6} nf=1 as=0.522 ad=0.522 ps=4.18  pd=4.18
-XMpcz     vz    vcp   yz    vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=0.5  m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98
-XMpqz     z     vcq   vz    vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=0.5  m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98 $ second cascode, Rout > 20 MOhm
-XMpmzc    yzc   ep    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=1.8  l=0.5  m={leg/6} mult={leg/6} nf=1 as=0.522 ad=0.522 ps=4.18  pd=4.18
-XMpczc    vzc   vcp   yzc   vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=0.5  m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98
-XMpqzc    zc    vcq   vzc   vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=0.5  m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98
+XMpcip    ep    vcp   yip   vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=1    m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98
+XMpmip    yip   ep    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3.6  l=1    m={leg/6} mult={leg/6} nf=1 as=1.044 ad=1.044 ps=7.78  pd=7.78
+XMpmz     yz    ep    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3.6  l=1    m={leg/6} mult={leg/6} nf=1 as=1.044 ad=1.044 ps=7.78  pd=7.78
+XMpcz     vz    vcp   yz    vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=1    m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98
+XMpqz     z     vcq   vz    vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=1    m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98 $ second cascode, Rout > 20 MOhm
+XMpmzc    yzc   ep    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3.6  l=1    m={leg/6} mult={leg/6} nf=1 as=1.044 ad=1.044 ps=7.78  pd=7.78
+XMpczc    vzc   vcp   yzc   vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=1    m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98
+XMpqzc    zc    vcq   vzc   vdd  sky130_fd_pr__pfet_01v8_lvt w=7.2  l=1    m={leg/6} mult={leg/6} nf=1 as=2.088 ad=2.088 ps=14.98 pd=14.98
 
 * ---- path n: NMOS mirror to z and zc -----------------------------------------
 XMncin    dn    vcn   xin   vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5  m={leg/6} mult={leg/6} nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58

@@ -27,9 +27,9 @@ XMwp      pw    pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1 
 * ---- terminal p --------------------------------------------------------------
 XMscp     p     vcn   xsp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    m={sinkp} mult={sinkp}         nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
 XMsp      xsp   ib    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    m={sinkp} mult={sinkp}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
-XMgp      fp    ap    p     vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 m={sinkp} mult={sinkp}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ short for fT
+XMgp      fp    ap    p     vss  sky130_fd_pr__nfet_01v8_lvt w={sinkp} l=0.15 nf=1 as={0.29*sinkp} ad={0.29*sinkp} ps={2*sinkp+0.58} pd={2*sinkp+0.58} $ short for fT
 XMtp      up    pr    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=3    m={sinkp+leg} mult={sinkp+leg} nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
-XMtcp     fp    vcp   up    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m={sinkp+leg} mult={sinkp+leg} nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMtcp     fp    vcp   up    vdd  sky130_fd_pr__pfet_01v8_lvt w={sinkp+leg} l=1 nf=1 as={0.29*(sinkp+leg)} ad={0.29*(sinkp+leg)} ps={2*(sinkp+leg)+0.58} pd={2*(sinkp+leg)+0.58}
 
 * ---- loop amplifier p --------------------------------------------------------
 XMatp     tap   pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
@@ -47,9 +47,9 @@ XCap      jp    vss              sky130_fd_pr__cap_mim_m3_1  w=6.92 l=6.92      
 * ---- terminal n --------------------------------------------------------------
 XMscn     n     vcn   xsn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    m={sinkn} mult={sinkn}         nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
 XMsn      xsn   ib    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    m={sinkn} mult={sinkn}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
-XMgn      fn    an    n     vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 m={sinkn} mult={sinkn}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMgn      fn    an    n     vss  sky130_fd_pr__nfet_01v8_lvt w={sinkn} l=0.15 nf=1 as={0.29*sinkn} ad={0.29*sinkn} ps={2*sinkn+0.58} pd={2*sinkn+0.58}
 XMtn      un    pr    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=3    m={sinkn+leg} mult={sinkn+leg} nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
-XMtcn     fn    vcp   un    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m={sinkn+leg} mult={sinkn+leg} nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMtcn     fn    vcp   un    vdd  sky130_fd_pr__pfet_01v8_lvt w={sinkn+leg} l=1 nf=1 as={0.29*(sinkn+leg)} ad={0.29*(sinkn+leg)} ps={2*(sinkn+leg)+0.58} pd={2*(sinkn+leg)+0.58}
 
 * ---- loop amplifier n --------------------------------------------------------
 XMatn     tan   pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58

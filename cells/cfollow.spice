@@ -26,7 +26,7 @@ XMwp      pw    pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1 
 * ---- terminal ----------------------------------------------------------------
 XMscin    in    vcn   xsin  vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    m={sink} mult={sink}         nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
 XMsin     xsin  ib    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    m={sink} mult={sink}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
-XMgin     fi    ain   in    vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 m={sink} mult={sink}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ short for fT
+XMgin     fi    ain   in    vss  sky130_fd_pr__nfet_01v8_lvt w={sink} l=0.15 nf=1 as={0.29*sink} ad={0.29*sink} ps={2*sink+0.58} pd={2*sink+0.58} $ short for fT
 XMtin     uin   pr    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=3    m={sink+leg} mult={sink+leg} nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
 XMtcin    fi    vcp   uin   vdd  sky130_fd_pr__pfet_01v8_lvt w=6    l=1    m={sink+leg} mult={sink+leg} nf=1 as=1.74  ad=1.74  ps=12.58 pd=12.58
 

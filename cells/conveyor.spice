@@ -26,9 +26,9 @@ XMwp      pw    pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1 
 * ---- terminal ----------------------------------------------------------------
 XMscp     p     vcn   xsp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=1    m={sink} mult={sink}         nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
 XMsp      xsp   ib    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=4    m={sink} mult={sink}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
-XMgp      fp    ap    p     vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 m={sink} mult={sink}         nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ short for fT
+XMgp      fp    ap    p     vss  sky130_fd_pr__nfet_01v8_lvt w={sink} l=0.15 nf=1 as={0.29*sink} ad={0.29*sink} ps={2*sink+0.58} pd={2*sink+0.58} $ short for fT
 XMtp      up    pr    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=3    l=3    m={sink+leg} mult={sink+leg} nf=1 as=0.87  ad=0.87  ps=6.58  pd=6.58
-XMtcp     fp    vcp   up    vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    m={sink+leg} mult={sink+leg} nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XMtcp     fp    vcp   up    vdd  sky130_fd_pr__pfet_01v8_lvt w={sink+leg} l=1 nf=1 as={0.29*(sink+leg)} ad={0.29*(sink+leg)} ps={2*(sink+leg)+0.58} pd={2*(sink+leg)+0.58}
 
 * ---- loop amplifier ----------------------------------------------------------
 XMatp     tap   pw    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58

@@ -7,7 +7,7 @@
 .subckt bq_bp in out z1 zref vg osc test testb b1a b1b b1q btp btn c1a c1b vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
-Xc1   in n1 z1 vg c1a vdd vss cdin sinkp=6 sinkn=22 leg=12
+Xc1   in n1 z1 vg c1a vdd vss cdin sinkp=9 sinkn=22 leg=12
 Xg11  z1 vg n1 out b1q testb vdd vss ota2 u=20
 Xg12  z1 vg p2 b1a vdd vdd vss ota u=79
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=1.660

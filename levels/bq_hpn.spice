@@ -7,7 +7,7 @@
 .subckt bq_hpn in out vg b2a b2b b2q b2z c2a c2b vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
-Xm1   in n1 z1 out n1 p2 vg c2a b2q b2a vdd vss mcdta u1=9 u2=78 sinkp=6 sinkn=23 leg=12
+Xm1   in n1 z1 out n1 p2 vg c2a b2q b2a vdd vss mcdta u1=9 u2=78 sinkp=9 sinkn=23 leg=12
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=0.689
 XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=149.32 l=149.32
 

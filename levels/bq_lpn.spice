@@ -44,7 +44,7 @@ XR1d  r1c r1d vss sky130_fd_pr__res_high_po w=1 l=4
 XR1e  r1d r1e vss sky130_fd_pr__res_high_po w=1 l=4
 XR1f  r1e r1f vss sky130_fd_pr__res_high_po w=1 l=4
 XR1g  r1f r1 vss sky130_fd_pr__res_high_po w=1 l=4
-Xf1   r2 out vg f1 vdd vss cfollow sink=8 leg=6
+Xf1   r2 out vg f1 vdd vss cfollow sink=10 leg=6
 Xf2   r1 vdd vg f2 vdd vss cfollow sink=21 leg=6
 
 * ---- estimated wire loads ------------------------------------------------------
