@@ -2,7 +2,7 @@
 # ==============================================================================
 # loop.py    loop gain of every regulated input, Middlebrook probe
 # ==============================================================================
-"""Command bench: phase margin of the cdi, cdin and cfollow input loops.
+"""Command bench: phase margin of the cdi, cdin, conveyor and cfollow input loops.
 
 Each loop amplifier's sensing gate (instance XMsense_<terminal>) is moved to a
 new port of a bench copy of the cell, and a series voltage probe and a shunt

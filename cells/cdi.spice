@@ -2,8 +2,9 @@
 * cdi.spice    current-differencing input with Z-copy
 * ==============================================================================
 * Unit current ib/4. sinkp and sinkn set each terminal's class-A sink, leg the
-* folded current of both paths, so z and zc balance fold_area DC. leg is a multiple
-* of 6, one mirror unit per 6 units.
+* folded current of both paths, so z and zc balance at DC. leg is a multiple
+* of 6, one mirror unit per 6 units. The PMOS mirror is 1 um long so that its
+* copies hold their drain voltage at ff_hot.
 
 .subckt cdi p n z zc vg ib vdd vss sinkp=20 sinkn=20 leg=12
 
@@ -84,8 +85,8 @@ XMdp      dp   vc2  fp   vdd  sky130_fd_pr__pfet_01v8_lvt w=9       l=0.35   m={
 XMdn      dn   vc2  fn   vdd  sky130_fd_pr__pfet_01v8_lvt w=9       l=0.35   m={units} mult={units} nf=1 as=2.61 ad=2.61 ps=18.58 pd=18.58
 
 * ---- path p: NMOS mirror into the PMOS mirror --------------------------------
-* 2 x 1 um mirror units: 4 um2 a branch halves the gain spread of the old
-* 1.2 x 0.35 um devices for 0.2 deg more lag fold_area 1.3 MHz
+* 2 x 1 um mirror units, 4 um2 a branch at leg = 12: about a quarter of the
+* gain spread of 1.2 x 0.35 um devices for 0.2 deg more lag at 1.3 MHz
 XMncip    dp   vcn  xip  vss  sky130_fd_pr__nfet_01v8_lvt w=3       l=0.5    m={units} mult={units} nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMnmip    xip  dp   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2       l=1      m={units} mult={units} nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMnmop    xop  dp   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2       l=1      m={units} mult={units} nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -2,7 +2,7 @@
 * cdin.spice    current-differencing input, one output
 * ==============================================================================
 * Unit current ib/4. sinkp and sinkn set each terminal's class-A sink, leg the
-* folded current of both paths, so z balances fold_area DC. p folds straight into z.
+* folded current of both paths, so z balances at DC. p folds straight into z.
 * leg is a multiple of 6, one mirror unit per 6 units.
 
 .subckt cdin p n z vg ib vdd vss sinkp=20 sinkn=20 leg=12
@@ -84,7 +84,7 @@ XMdp      z    vc2  fp   vdd  sky130_fd_pr__pfet_01v8_lvt w=9       l=0.35   m={
 XMdn      dn   vc2  fn   vdd  sky130_fd_pr__pfet_01v8_lvt w=9       l=0.35   m={units} mult={units} nf=1 as=2.61 ad=2.61 ps=18.58 pd=18.58
 
 * ---- path n: NMOS mirror to z ------------------------------------------------
-* 2 x 1 um mirror units, 4 um2 a branch fold_area leg = 12
+* 2 x 1 um mirror units, 4 um2 a branch at leg = 12
 XMncin    dn   vcn  xin  vss  sky130_fd_pr__nfet_01v8_lvt w=3       l=0.5    m={units} mult={units} nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMnmin    xin  dn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2       l=1      m={units} mult={units} nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMnmz     xz   dn   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2       l=1      m={units} mult={units} nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -1,7 +1,7 @@
 * ==============================================================================
 * cfollow.spice    regulated current follower
 * ==============================================================================
-* Unit current ib/4. sink sets the class-A sink fold_area in, leg the current folded
+* Unit current ib/4. sink sets the class-A sink at in, leg the current folded
 * to out, which a cascoded sink of the same units takes back out.
 
 .subckt cfollow in out vg ib vdd vss sink=20 leg=6

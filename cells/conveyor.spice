@@ -1,7 +1,7 @@
 * ==============================================================================
 * conveyor.spice    single regulated current input
 * ==============================================================================
-* Unit current ib/4. sink sets the class-A sink fold_area p, leg the current folded
+* Unit current ib/4. sink sets the class-A sink at p, leg the current folded
 * into z, which a cascoded sink of the same units takes back out.
 
 .subckt conveyor p z vg ib vdd vss sink=20 leg=12
