@@ -17,7 +17,7 @@ XMNT  t    ib   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58
 * ------------------------------------------------------------------------------
 * Loop amplifier
 * ------------------------------------------------------------------------------
-* 32 um2 each: the pair offset reaches vg multiplied by about 5.6
+* 32 um2 each: the pair offset reaches vg multiplied by about 5.3
 XMNA  p    a    t   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMNB  d    b    t   vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMPL1 d    d    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
