@@ -133,5 +133,5 @@ scratch deck).
 
 V_VG moves less than 1 mV from 1.62 V to 1.98 V at each of the three corners.
 Over the 10 mismatch samples at tt, one sigma of V_VG is 5.8 mV against 6.0 mV
-before (schematic, scratch deck), and the amplifier offset, multiplied by about
-5.3 on its way to vg, is the largest share.
+before (schematic, scratch deck). The amplifier offset reaches vg multiplied by
+about 5.3.
