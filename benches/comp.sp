@@ -22,6 +22,7 @@ XV vg vr vdd 0 vref
 * ------------------------------------------------------------------------------
 * Stimulus at inp, 10 kOhm source
 * ------------------------------------------------------------------------------
+* 0..1.5 us: sample phase at V_VG, then zref is held
 * 2..25 us: +-30 mV triangle (6 mV/us) for the trip levels
 * 26..30 us: 1 MHz sine of 50 mV, 30..38 us: 150 mV; en falls at 34 us
 Bstim  src 0 V = v(vg)
@@ -29,15 +30,21 @@ Bstim  src 0 V = v(vg)
 + + pwl(time, 0, 0, 26u, 0, 26.001u, 0.05, 30u, 0.05, 30.001u, 0.15, 1, 0.15)
 +   * sin(2*3.14159265358979*1e6*(time - 26u))
 Vac    src2 src DC 0 AC 1
-Rsrc   src2 inp 10k
+Vstep  src3 src2 DC 0
+Rsrc   src3 inp 10k
 Bdiff  diff 0 V = v(inp) - v(vg)
 
 Ven    en   0 DC {vdd} PWL(0 {vdd} 34u {vdd} 34.001u 0)
+Vsmp   smp  0 DC 0 PWL(0 {vdd} 1.5u {vdd} 1.505u 0)
 
 * ------------------------------------------------------------------------------
-* Comparator and its load (the counter's adc_bridge input plus wiring)
+* Comparator, its held reference and its load (the counter's adc_bridge input
+* plus wiring)
 * ------------------------------------------------------------------------------
-X1 inp vg out en ib vddc 0 comp
+X1 inp ref out en smp ib vddc 0 comp
+XCref  ref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* gives the operating point a level; drifts zref by about 0.1 mV in 38 us
+Rref   ref vg 10G
 Cload  out 0 20f
 
 .control
@@ -45,7 +52,8 @@ set num_threads=1
 set failed = 0
 
 * ------------------------------------------------------------------------------
-* Input capacitance at 1 MHz, enabled and disabled
+* Input capacitance at 1 MHz: enabled with the input 40 mV either side of zref
+* and while sampling, then disabled
 * ------------------------------------------------------------------------------
 op
 let supply = v(vdd)
@@ -54,8 +62,25 @@ let half = supply/2
 set vhalf = "$&half"
 let low_limit = 0.1*supply
 set low_limit = "$&low_limit"
+alter Vstep dc = 0.04
+ac lin 1 1e6 1e6
+let cin_high = abs(imag(i(Vac)))/(2*pi*1e6)*1e15
+set cin_high = "$&cin_high"
+alter Vstep dc = -0.04
+ac lin 1 1e6 1e6
+let cin_low = abs(imag(i(Vac)))/(2*pi*1e6)*1e15
+set cin_low = "$&cin_low"
+alter Vstep dc = 0
+alter Vsmp dc = $vhigh
 ac lin 1 1e6 1e6
 let cin_on = abs(imag(i(Vac)))/(2*pi*1e6)*1e15
+alter Vsmp dc = 0
+if $cin_high > cin_on
+  let cin_on = $cin_high
+end
+if $cin_low > cin_on
+  let cin_on = $cin_low
+end
 set cin_on = "$&cin_on"
 alter Ven dc = 0
 ac lin 1 1e6 1e6

@@ -14,7 +14,7 @@ LEVELS = ["mcdta", "bq_bp", "bq_hpn", "bq_lpn", "mekband"]
 TRIM_T = 27.0
 TRIM_VDD = 1.8
 TEST_RISE = 1e-6
-TEST_END = 84e-6
+TEST_END = 96e-6
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 

@@ -1,17 +1,19 @@
 * ==============================================================================
 * bq_bp.spice    section 1: band-pass biquad with the test mode
 * ==============================================================================
-* f0 1 MHz, Q 3.939 = I(b1a) / I(b1q). Test mode: g11 off (en = testb), the
-* degenerated g_p and the relay current of testpair across z1.
+* f0 1 MHz, Q 3.939 = I(b1a) / I(b1q). Test mode: g_p across z1 from the TEST
+* edge, then g11 off (en = testb) and the relay current of testpair once the
+* sample phase is over.
 
-.subckt bq_bp in out z1 zref vg osc test testb b1a b1b b1q btp btn c1a c1b vdd vss
+.subckt bq_bp in out z1 zref vg osc test testb sample b1a b1b b1q btp btn c1a c1b vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
 Xc1   in n1 z1 vg c1a vdd vss cdin
 Xg11  z1 vg n1 out b1q testb vdd vss ota2 u=20
 Xg12  z1 vg p2 b1a vdd vdd vss ota u=79
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=1.660
-XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=130.37 l=130.37
+* the 1 pF that zref once added to z1 in normal mode is now drawn here
+XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=132.24 l=132.24
 
 * ---- integrator 2 ------------------------------------------------------------
 Xc2   p2 n2 z2 vg c1b vdd vss cdin
@@ -21,7 +23,7 @@ XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=131.78 l=131.78
 
 * ---- test mode ---------------------------------------------------------------
 Xgp   vg z1 z1 btp test vdd vss ota u=9
-Xgn   z1 vg zref osc btn test testb vdd vss testpair
+Xgn   z1 zref osc btn test testb sample vdd vss testpair
 
 * ---- estimated wire loads ------------------------------------------------------
 Cw1   z1 vss 60f

@@ -10,12 +10,12 @@ Xbank iref t0 t1 t2 t3 t4 b1a b1b b1q b2a b2b b2q b2z b3a b3b b3q btp btn
 Xref  vg vr vdd vss vref
 
 * ---- filter ----------------------------------------------------------------------
-Xs1   iin s12 z1 zref vg osc test testb b1a b1b b1q btp btn c1a c1b vdd vss bq_bp
+Xs1   iin s12 z1 zref vg osc test testb sample b1a b1b b1q btp btn c1a c1b vdd vss bq_bp
 Xs2   s12 s23 vg b2a b2b b2q b2z c2a c2b vdd vss bq_hpn
 Xs3   s23 iout vg b3a b3b b3q c3a c3b f1 f2 vdd vss bq_lpn
 
 * ---- test-mode comparator ---------------------------------------------------------
-Xcmp  z1 zref osc test ck vdd vss comp
+Xcmp  z1 zref osc test sample ck vdd vss comp
 
 * ---- estimated wire loads ------------------------------------------------------------
 Cw1   vg vss 150f

@@ -12,7 +12,7 @@ module counter (
     output logic       done
 );
 
-    localparam logic [8:0] SETTLE_CYCLES = 9'd320;
+    localparam logic [8:0] SETTLE_CYCLES = 9'd450;
     localparam logic [4:0] LAST_EDGE     = 5'd31;
     localparam logic [9:0] COUNT_MAX     = 10'd1023;
 

@@ -1,0 +1,206 @@
+# ==============================================================================
+# testmode.py    test-mode start-up cases on section 1 with the counter
+# ==============================================================================
+import multiprocessing
+import os
+import sys
+
+import rig
+import measure
+from tester import trim as tester
+
+RAMP = 10e-6
+RESET_LATE = RAMP + 0.2e-6
+RESET_EARLY = 0.2e-6
+EDGE = 5e-9
+WINDOW = rig.TEST_END - rig.TEST_RISE
+
+# case: supply ramp, TEST edges (time, level), counter reset, offset at comp's input
+CASES = {
+    "power_ramp":   {"ramp": True,  "test": [(0.0, 1)],                                   "reset": RESET_LATE,  "offset": 0.0},
+    "retest":       {"ramp": False, "test": [(1e-6, 1), (20e-6, 0), (21e-6, 1)],         "reset": RESET_EARLY, "offset": 0.0},
+    "late_test":    {"ramp": True,  "test": [(RAMP + 10e-6, 1)],                          "reset": RESET_LATE,  "offset": 0.0},
+    "offset_plus":  {"ramp": False, "test": [(rig.TEST_RISE, 1)],                         "reset": RESET_EARLY, "offset": 0.025},
+    "offset_minus": {"ramp": False, "test": [(rig.TEST_RISE, 1)],                         "reset": RESET_EARLY, "offset": -0.025},
+}
+
+BANK = ("b1a b1b b1q rest rest rest rest rest rest rest btp btn "
+        "c1a c1b c2a rest rest rest rest rest vr ck")
+
+
+# ---- stimuli -----------------------------------------------------------------
+
+def supply_wave(ramp):
+    return f"pwl(0 0 {RAMP} {{vdd}})" if ramp else "{vdd}"
+
+
+def test_wave(edges, ramp=False):
+    """TEST from its edges, each a real 5 ns edge. High from 0 s is tied to the supply."""
+    if edges[0][0] <= 0:
+        if len(edges) > 1 or not edges[0][1]:
+            raise ValueError("TEST can start high only when it stays tied to the supply")
+        return supply_wave(ramp)
+    points, level = [(0.0, 0)], 0
+    for time, new in edges:
+        if time <= points[-1][0] or new == level:
+            raise ValueError(f"TEST edges must alternate and follow each other, not {edges}")
+        points += [(time, level), (time + EDGE, new)]
+        level = new
+    return "pwl(" + " ".join(f"{t:.9g} {'{vdd}' if v else 0}" for t, v in points) + ")"
+
+
+def timer_start(case):
+    """When the counter's settle timer starts: the later of reset and the last TEST rise."""
+    rises = [time for time, level in case["test"] if level]
+    return max(case["reset"], max(rises))
+
+
+def stop_time(case):
+    return timer_start(case) + WINDOW
+
+
+# ---- counter outputs ------------------------------------------------------------
+
+def count_from_levels(levels, vdd):
+    """COUNT from its ten pin voltages, least significant first."""
+    if len(levels) != 10:
+        raise ValueError(f"COUNT has ten pins, {len(levels)} were read")
+    count = 0
+    for bit, level in enumerate(levels):
+        level = measure._finite(f"COUNT{bit}", level)
+        if min(abs(level), abs(level - vdd)) > 0.2 * vdd:
+            raise ValueError(f"COUNT{bit} reads {level:.3f} V, neither low nor high")
+        count |= (level > vdd / 2) << bit
+    return count
+
+
+def error_pct(count, done, fc):
+    """Centre frequency error of the count's prediction, in percent of the AC fc."""
+    return measure.count_error_pct(tester.characterise_fc(count, done), fc)
+
+
+# ---- one case ----------------------------------------------------------------------
+
+def netlist(case):
+    vdd = supply_wave(case["ramp"])
+    lines = [
+        f".include {rig.env('SIGNOFF_HEADER')}",
+        f".include {rig.env('SIGNOFF_NETLIST')}",
+        f".include {rig.ROOT}/levels/mcdta.spice",
+        f".include {rig.ROOT}/levels/bq_bp.spice",
+        "* supply, reference current, trim 16, TEST",
+        f"Vdd   vdd 0 {vdd}",
+        "Vsupr vddr 0 {vdd}",
+        "Biref vddr iref i={10u*(temper+273.15)/300.15}",
+        "Rref  vdd iref 10meg",
+    ]
+    for bit, level in enumerate(rig.code_levels(16, 1.0)):
+        lines.append(f"Vt{bit} t{bit}d 0 {vdd if level else 0}")
+        lines.append(f"Rt{bit} t{bit}d t{bit} 1k")
+    lines += [
+        f"Vtest testd 0 {test_wave(case['test'], case['ramp'])}",
+        "Rtest testd test 1k",
+        "* mixer: 100 kOhm returned to 0.80 V",
+        "Vret  ret 0 0.8",
+        "Rsrc  ret iin 100k",
+        "Csrc  iin 0 0.5p",
+        "* bias, reference and section 1 as in the analog top",
+        f"Xbank iref t0 t1 t2 t3 t4 {BANK} vdd 0 biasbank",
+        "* outputs of sections 2 and 3 into a diode-like 0.6 V",
+        "Vrest rest 0 0.6",
+        "Xref  vg vr vdd 0 vref",
+        "Xs1   iin s12 z1 zref vg osc test testb sample b1a b1b b1q btp btn c1a c1b vdd 0 bq_bp",
+        "* section 2's input: its first cdi, outputs held at 0.80 V",
+        "Xload s12 nload zload zcload vg c2a vdd 0 cdi",
+        "Vzl   zload 0 0.8",
+        "Vzcl  zcload 0 0.8",
+        "Cnl   nload 0 30f",
+        "* comparator, with the case's offset in series at its input",
+        f"Voff  zin z1 {case['offset']}",
+        "Xcmp  zin zref osc test sample ck vdd 0 comp",
+        "Cw1   vg 0 150f",
+        "Cw2   s12 0 40f",
+        "Cw4   iin 0 60f",
+        "* counter, clock and reset",
+        "Vclk  clkd 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)",
+        "Rclk  clkd CLK 1k",
+        "Crst  CLK 0 10f",
+        f"Vrst  RST_N 0 pwl(0 0 {case['reset']} 0 {case['reset'] + 2e-9} {{vdd}})",
+        "Rosc  osc OSC 100",
+        "Cosc  OSC 0 20f",
+        ".include counter_cosim.inc",
+    ]
+    return lines
+
+
+def run_case(name, base):
+    """One case in its own folder under base; returns done, count and the start-up."""
+    case = CASES[name]
+    folder = os.path.join(base, name)
+    os.makedirs(folder, exist_ok=True)
+    os.environ["SIGNOFF_DIR"] = folder
+    rig.cosim_files()
+
+    vdd = rig.corner()["vdd"]
+    stop = stop_time(case)
+    read = stop - 0.1e-6
+    bits = " ".join(f"v(COUNT{bit})" for bit in range(10))
+    control = [
+        f"save v(z1) v(vg) v(DONE) {bits}",
+        f"tran 10n {stop} 0 20n",
+        f"meas tran done_v find v(DONE) at={read}",
+    ]
+    control += [f"meas tran count{bit}_v find v(COUNT{bit}) at={read}" for bit in range(10)]
+    control += ["let zz = v(z1) - v(vg)", "linearize zz", f"wrdata {name}_z1.txt zz"]
+    log = rig.run(name, rig.deck(f"testmode {name}", netlist(case), control))
+    values = rig.figures(log)
+    levels = rig.need(values, *(f"count{bit}_v" for bit in range(10)))
+    (done_v,) = rig.need(values, "done_v")
+    if min(abs(done_v), abs(done_v - vdd)) > 0.2 * vdd:
+        raise rig.BenchError(f"{name}: DONE reads {done_v:.3f} V, neither low nor high")
+
+    record = measure.read_wrdata(os.path.join(folder, f"{name}_z1.txt"), 2)
+    start = timer_start(case)
+    try:
+        ready = measure.settling_time(record[:, 0], record[:, 1], start)
+    except ValueError as error:
+        print(f"{name}: no settled oscillation: {error}", file=sys.stderr)
+        ready = None
+    return {"done": done_v > vdd / 2, "count": count_from_levels(levels, vdd), "ready": ready}
+
+
+# ---- bench ---------------------------------------------------------------------------
+
+def whole_filter_fc(corner):
+    lines = rig.netlist(["Iac   ret iin dc 0 ac 1"])
+    control = rig.alter_lines(16, corner["vdd"], corner["temp"])
+    control += ["ac dec 100 100k 10meg", "let gain = db(i(vload))", "wrdata testmode_ac.txt gain"]
+    rig.run("testmode_ac", rig.deck("testmode: AC at code 16", lines, control))
+    data = measure.read_wrdata(os.path.join(rig.env("SIGNOFF_DIR"), "testmode_ac.txt"), 2)
+    return measure.centre_frequency(data[:, 0], data[:, 1])
+
+
+def body():
+    corner = rig.corner()
+    fc = whole_filter_fc(corner)
+    with multiprocessing.get_context("fork").Pool(2) as pool:
+        base = rig.env("SIGNOFF_DIR")
+        pending = {name: pool.apply_async(run_case, (name, base)) for name in CASES}
+        results = {name: job.get() for name, job in pending.items()}
+
+    rig.emit("fc_mhz", fc / 1e6, "{:.5f}")
+    for name, result in results.items():
+        rig.emit(f"{name}_done", int(result["done"]), "{:d}")
+        rig.emit(f"{name}_count", result["count"], "{:d}")
+        if result["ready"] is not None:
+            rig.emit(f"{name}_ready_us", result["ready"] * 1e6)
+        if not result["done"]:
+            continue
+        try:
+            rig.emit(f"{name}_error_pct", error_pct(result["count"], True, fc))
+        except tester.TrimReject as error:
+            print(f"{name}: {error}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    rig.main(body)
