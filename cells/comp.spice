@@ -7,7 +7,7 @@
 * during the sample: its offset, and the shift that a different output level
 * would bring, stay on the cap. What remains is the hold step and the second
 * stage's offset over the first stage's gain.
-* Hysteresis comes from I_T/16 steered into the winning side, about 4 n UT/16
+* Hysteresis comes from I_T/20 steered into the winning side, about 4 n UT/20
 * with the pair in weak inversion, and is off while sampling. Switches,
 * pull-ups and logic are standard-Vt devices with every PMOS at L >= 0.35 um,
 * because shorter ones leak about 100 nA when off at ff, 85 C.
@@ -28,17 +28,18 @@ XMB    nb   nb     vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2    nf=1 as=0.
 XMOFF  nb   enb    vss  vss sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * ------------------------------------------------------------------------------
-* First stage: 6.4 uA tail, mirror load, output s1
+* First stage: 19.2 uA tail, mirror load, output s1
 * ------------------------------------------------------------------------------
-XMT    t    nb     vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2    nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58 m=32 mult=32
+* three times the first cut's current: the delay was 33 to 36 ns, mostly slewing s1
+XMT    t    nb     vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2    nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58 m=96 mult=96
 
-* W/L 8 keeps the pair in weak inversion, 2 um2 of gate keeps inp under 20 fF
-XM1    a    inp    t    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf=1 as=1.16  ad=1.16  ps=8.58 pd=8.58
-XM2    s1   inn    t    vss sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5  nf=1 as=1.16  ad=1.16  ps=8.58 pd=8.58
+* W/L 12 keeps the pair near weak inversion, 3 um2 of gate keeps inp under 20 fF
+XM1    a    inp    t    vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.5  nf=1 as=1.74  ad=1.74  ps=12.58 pd=12.58
+XM2    s1   inn    t    vss sky130_fd_pr__nfet_01v8_lvt w=6    l=0.5  nf=1 as=1.74  ad=1.74  ps=12.58 pd=12.58
 
 * small load units keep s1 light for speed; their mismatch is sampled away
-XM3    a    a      vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=4 mult=4
-XM4    s1   a      vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=4 mult=4
+XM3    a    a      vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=12 mult=12
+XM4    s1   a      vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=12 mult=12
 XMU1   s1   en     vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * auto-zero switch: minimum lvt device, so its charge on 1 pF is under 1 mV
@@ -46,17 +47,19 @@ XMU1   s1   en     vdd  vdd sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 as=0.
 XMAZ   s1   sample inn  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * ------------------------------------------------------------------------------
-* Hysteresis: 0.4 uA steered by the output state, off while sampling
+* Hysteresis: 0.94 uA steered by the output state, off while sampling
 * ------------------------------------------------------------------------------
-XMH    hh   nb     vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2    nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58 m=2 mult=2
+* I_T/20.3 sets 10.5 mV at ss_cold and 13.6 mV at ff_hot, the most that
+* keeps the 50 mV sine's delay from the crossing under 30 ns at ff_hot
+XMH    hh   nb     vss  vss sky130_fd_pr__nfet_01v8_lvt w=1.18 l=2    nf=1 as=0.342 ad=0.342 ps=2.94 pd=2.94 m=4 mult=4
 XMHE   h    smpb   hh   vss sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMHA   a    y      h    vss sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMHS   s1   x      h    vss sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * ------------------------------------------------------------------------------
-* Second stage: s1 against zref, 3.2 uA tail, output s2
+* Second stage: s1 against zref, 9.6 uA tail, output s2
 * ------------------------------------------------------------------------------
-XMT2   t2   nb     vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2    nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58 m=16 mult=16
+XMT2   t2   nb     vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2    nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58 m=48 mult=48
 
 * 0.5 um2 a side: its offset is divided by the first stage's gain of 15 to 30
 XM5    s2   s1     t2   vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58
@@ -64,8 +67,8 @@ XM6    b    inn    t2   vss sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  nf=1 as=0.
 
 * the series switch stops the lvt loads leaking when disabled
 XMSS   ss   enb    vdd  vdd sky130_fd_pr__pfet_01v8     w=1    l=0.35 nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58
-XM7    b    b      ss   vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=2 mult=2
-XM8    s2   b      ss   vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=2 mult=2
+XM7    b    b      ss   vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=6 mult=6
+XM8    s2   b      ss   vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 m=6 mult=6
 XMD2   s2   enb    vss  vss sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * ------------------------------------------------------------------------------

@@ -20,8 +20,8 @@ XMqn  pq    ib    vss vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    as=0.58  ad
 XMqp  pq    pq    vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2    as=0.29  ad=0.29  ps=2.58 pd=2.58
 
 * ---- power-on reset: pd high until p charges ----------------------------------
-* ib/10 into 2.3 pF gives about 19 us at tt (30 us at ss_cold, 13 us at
-* ff_hot), which V_VG's filter needs to settle after the supply
+* ib/10 into 2.3 pF gives about 19 us from the bias at tt (29 us at ss_cold,
+* 13 us at ff_hot), which V_VG's filter needs to settle after the supply
 XMpc  p     pq    vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8    as=0.122 ad=0.122 ps=1.42 pd=1.42
 XCp   p     vss   sky130_fd_pr__cap_mim_m3_1 w=34 l=34
 * weak keeper: holds p high once the bias is off, and snaps the edge
@@ -44,7 +44,8 @@ XMr2p rs    pn    vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad
 XMr1n rs    test  r1  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMr2n r1    pn    vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* ib/4 into 1.2 pF reaches the inverter threshold in about 5 us at tt
+* ib/4 into 1.2 pF reaches the inverter threshold in 4.5 us at tt (3.4 us at
+* ff_hot, 6.7 us at ss_cold)
 XMsc  cs    pq    vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMsr  cs    rs    vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XCs   cs    vss   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5

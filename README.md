@@ -25,7 +25,7 @@ pick the trim code.
       +-----+------+      +--------------+      +---------------+            |
             | z1 (oscillates in test mode, kicked on chip by testpair)       |
       +-----v------+   OSC   +-----------------------------------+           |
-      | comp       |-------->| counter: 320 CLK wait, 32 periods |<----------+
+      | comp       |-------->| counter: 450 CLK wait, 32 periods |<----------+
       +------------+         +-----------------------------------+--> COUNT[9:0], DONE
   biquad = two MCDTAs + two grounded cap_mim_m3_1; MCDTA = cdi or cdin + one or two OTAs
 ```
