@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-# fc/f_osc at tt: fc 1.0109 MHz over f_osc 0.98582 MHz, count bench at tt (schematic)
-K_TT = 1.0255
+# fc/f_osc at tt: fc 1.0109 MHz over f_osc 0.98806 MHz, count bench at tt (schematic)
+K_TT = 1.0231
 
 CLOCK_HZ  = 10e6
 PERIODS   = 32
