@@ -89,6 +89,12 @@ against 14 mV sigma before. The relay keeps oscillating with an offset
 applied after the hold from -15 to +20 mV at each of the three corners, so
 the row allows 10 mV.
 
+At 27 C and 1.8 V on the ss process the count predicts fc at code 16 within
+0.45 % (``count`` at ss_cold with temp 27 and vdd 1.8, schematic: 0.8731 MHz
+predicted, 0.8691 MHz from AC), against about 2 % before. The tester still
+chooses code 25 there (``trimmed`` at ss_cold), because the gap left to the
+AC centre comes from the bank law, not from the relay.
+
 The ``late_test`` case fails at ss_cold. Section 1 falls into a rail-to-rail
 limit cycle in normal mode during the 10 us supply ramp, before TEST rises,
 and the sample phase cannot stop it. The whole filter with the cells from
