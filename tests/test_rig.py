@@ -83,8 +83,9 @@ def test_window_holds_the_trim_range():
     assert reach >= trim.COUNT_MAX
 
 
-def test_window_reach_known_answer_and_direction():
+def test_window_reach_known_answer_and_direction(monkeypatch):
     # 1 us + 322 clocks + 1.235 us = 34.43 us; (83.9 - 34.43) us / 100 ns = 494
+    monkeypatch.setattr(rig, "TEST_END", 84e-6)
     assert rig.count_reach(320) == pytest.approx(492, abs=1)
     assert rig.count_reach(400) == rig.count_reach(320) - 80
 
