@@ -27,10 +27,10 @@ Xbtp  btp vdd ibias n=9
 Xbtn  btn vdd ibias n=4
 Xc11  p11 n11 z11 vg c11 vdd 0 cdin
 Xc12  p12 n12 z12 vg c12 vdd 0 cdin
-Xg111 z11 vg o1 o2 b1q testb vdd 0 ota2 u=16
-Xg112 z11 vg o3 b1a vdd vdd 0 ota u=63
-Xg122 z12 vg o4 b1b vdd vdd 0 ota u=63
-Xgp1  vg z11 z11 btp test vdd 0 ota u=9
+Xg111 z11 vg o1 o2 b1q testb vdd 0 ota2 units=16
+Xg112 z11 vg o3 b1a vdd vdd 0 ota units=63
+Xg122 z12 vg o4 b1b vdd vdd 0 ota units=63
+Xgp1  vg z11 z11 btp test vdd 0 ota units=9
 Xgn1  z11 vg zref osc btn test testb2 vdd 0 testpair
 Xcmp  z11 zref osc test ck vdd 0 comp
 Xck   ck vdd ibias n=16
@@ -44,10 +44,10 @@ Xb2q  b2q vdd ibias n=9
 Xb2z  b2z vdd ibias n=22
 Xc21  p21 n21 z21 zc21 vg c21 vdd 0 cdi
 Xc22  p22 n22 z22 vg c22 vdd 0 cdin
-Xg211 z21 vg o5 b2q vdd vdd 0 ota u=9
-Xg212 z21 vg o6 b2a vdd vdd 0 ota u=78
-Xg222 z22 vg o7 b2b vdd vdd 0 ota u=78
-Xg221 z22 vg o8 b2z vdd vdd 0 ota u=22
+Xg211 z21 vg o5 b2q vdd vdd 0 ota units=9
+Xg212 z21 vg o6 b2a vdd vdd 0 ota units=78
+Xg222 z22 vg o7 b2b vdd vdd 0 ota units=78
+Xg221 z22 vg o8 b2z vdd vdd 0 ota units=22
 
 * ---- section 3 ------------------------------------------------------------------
 Xi31  c31 vdd icdi i=6u
@@ -57,9 +57,9 @@ Xb3b  b3b vdd ibias n=95
 Xb3q  b3q vdd ibias n=11
 Xc31  p31 n31 z31 zc31 vg c31 vdd 0 cdi
 Xc32  p32 n32 z32 vg c32 vdd 0 cdin
-Xg311 z31 vg o9 b3q vdd vdd 0 ota u=11
-Xg312 z31 vg o10 b3a vdd vdd 0 ota u=95
-Xg322 z32 vg o11 o12 b3b vdd vdd 0 ota2 u=95
+Xg311 z31 vg o9 b3q vdd vdd 0 ota units=11
+Xg312 z31 vg o10 b3a vdd vdd 0 ota units=95
+Xg322 z32 vg o11 o12 b3b vdd vdd 0 ota2 units=95
 
 * ---- terminals: inputs fed by 100 kOhm, outputs into virtual grounds -----------
 Rp11  p11 vgs 100k

@@ -8,19 +8,19 @@
 
 * ---- integrator 1 ------------------------------------------------------------
 Xc1   in n1 z1 vg c1a vdd vss cdin
-Xg11  z1 vg n1 out b1q testb vdd vss ota2 u=20
-Xg12  z1 vg p2 b1a vdd vdd vss ota u=79
+Xg11  z1 vg n1 out b1q testb vdd vss ota2 units=20
+Xg12  z1 vg p2 b1a vdd vdd vss ota units=79
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=1.660
 XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=130.37 l=130.37
 
 * ---- integrator 2 ------------------------------------------------------------
 Xc2   p2 n2 z2 vg c1b vdd vss cdin
-Xg22  z2 vg n1 b1b vdd vdd vss ota u=79
+Xg22  z2 vg n1 b1b vdd vdd vss ota units=79
 XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=1.660
 XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=131.78 l=131.78
 
 * ---- test mode ---------------------------------------------------------------
-Xgp   vg z1 z1 btp test vdd vss ota u=9
+Xgp   vg z1 z1 btp test vdd vss ota units=9
 Xgn   z1 vg zref osc btn test testb vdd vss testpair
 
 * ---- estimated wire loads ------------------------------------------------------

@@ -7,12 +7,12 @@
 .subckt bq_hpn in out vg b2a b2b b2q b2z c2a c2b vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
-Xm1   in n1 z1 out n1 p2 vg c2a b2q b2a vdd vss mcdta u1=9 u2=78
+Xm1   in n1 z1 out n1 p2 vg c2a b2q b2a vdd vss mcdta units1=9 units2=78
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=0.689
 XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=149.32 l=149.32
 
 * ---- integrator 2 ------------------------------------------------------------
-Xm2   p2 n2 z2 n1 out vg c2b b2b b2z vdd vss mcdtan u1=78 u2=22
+Xm2   p2 n2 z2 n1 out vg c2b b2b b2z vdd vss mcdtan units1=78 units2=22
 XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=0.689
 XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=149.32 l=149.32
 

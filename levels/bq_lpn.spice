@@ -8,13 +8,13 @@
 .subckt bq_lpn in out vg b3a b3b b3q c3a c3b f1 f2 vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
-Xm1   in n1 z1 x n1 p2 vg c3a b3q b3a vdd vss mcdta u1=11 u2=95
+Xm1   in n1 z1 x n1 p2 vg c3a b3q b3a vdd vss mcdta units1=11 units2=95
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=2.797
 XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=127.83 l=127.83
 
 * ---- integrator 2 ------------------------------------------------------------
 Xc2   p2 n2 z2 vg c3b vdd vss cdin
-Xg22  z2 vg n1 out b3b vdd vdd vss ota2 u=95
+Xg22  z2 vg n1 out b3b vdd vdd vss ota2 units=95
 XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=2.797
 XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=127.83 l=127.83
 

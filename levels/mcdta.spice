@@ -4,16 +4,16 @@
 * Z-copy CDTA followed by two separately biased OTAs reading V(z), after the
 * modified CDTA of "Current-Mode Sixth-Order Elliptic Band-Pass Filter Using
 * MCDTAs", Section 2.1. mcdta has the Z-copy output, mcdtan has none.
-* u1, u2: bias units of each OTA, which scale its devices to one current density.
+* units1, units2: bias units of each OTA, which scale its devices to one current density.
 
-.subckt mcdta p n z zc x1 x2 vg icdi ib1 ib2 vdd vss u1=64 u2=64
+.subckt mcdta p n z zc x1 x2 vg icdi ib1 ib2 vdd vss units1=64 units2=64
 Xcdi p n z zc vg icdi vdd vss cdi
-Xg1  z vg x1 ib1 vdd vdd vss ota u={u1}
-Xg2  z vg x2 ib2 vdd vdd vss ota u={u2}
+Xg1  z vg x1 ib1 vdd vdd vss ota units={units1}
+Xg2  z vg x2 ib2 vdd vdd vss ota units={units2}
 .ends mcdta
 
-.subckt mcdtan p n z x1 x2 vg icdi ib1 ib2 vdd vss u1=64 u2=64
+.subckt mcdtan p n z x1 x2 vg icdi ib1 ib2 vdd vss units1=64 units2=64
 Xcdi p n z vg icdi vdd vss cdin
-Xg1  z vg x1 ib1 vdd vdd vss ota u={u1}
-Xg2  z vg x2 ib2 vdd vdd vss ota u={u2}
+Xg1  z vg x1 ib1 vdd vdd vss ota units={units1}
+Xg2  z vg x2 ib2 vdd vdd vss ota units={units2}
 .ends mcdtan
