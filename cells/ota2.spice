@@ -3,126 +3,146 @@
 * ==============================================================================
 * Tail 4 x I(ib). The pair's sources are joined by two weak-inversion channels
 * whose gate is held by a stacked diode fed from the tail, so Gm follows
-* I_tail / U_T. Every device that carries tail current scales with units, so all
-* OTAs run at one current density. units must be 9 or more (L <= 20 um).
+* I_tail / U_T. Every device scales with units (9 or more), so all OTAs run at
+* one current density.
 
 .subckt ota2 inp inn o1 o2 ib en vdd vss units=64
 
 * ---- sizes -------------------------------------------------------------------
 .param scale    = {units/64}
 .param w_pair   = {58*scale}
-.param w_deg    = {111*scale}
+.param w_casc   = {10*scale}
+.param w_deg    = {111.8*scale}
 .param w_diode  = {56*scale}
 .param w_tail   = {max(0.42, 10*scale)}
 .param l_tail   = {4*w_tail/(10*scale)}
-.param l_pmir   = {2.8/scale}
-.param w_pcas   = {max(0.42, 12*scale)}
-.param l_pcas   = {4*w_pcas/(12*scale)}
-.param l_nmir   = {2.8/scale}
-.param w_ncas   = {max(0.42, 3*scale)}
-.param l_ncas   = {2*w_ncas/(3*scale)}
+.param w_pmir   = {max(0.42, 2*scale)}
+.param l_pmir   = {1*w_pmir/(2*scale)}
+.param w_pcas   = {max(0.42, 24*scale)}
+.param l_pcas   = {2*w_pcas/(24*scale)}
+.param w_nmir   = {max(0.42, 0.4*scale)}
+.param l_nmir   = {0.5*w_nmir/(0.4*scale)}
+.param w_ncas   = {max(0.42, 4*scale)}
+.param l_ncas   = {1*w_ncas/(4*scale)}
 .param w_sink   = {max(0.42, 1.25*scale)}
 .param l_sink   = {4*w_sink/(1.25*scale)}
-.param w_shift  = {max(0.42, 0.6*scale)}
-.param l_shift  = {4*w_shift/(0.6*scale)}
+.param w_gate   = {max(0.42, 2.5*scale)}
+.param l_gate   = {0.25*w_gate/(2.5*scale)}
+.param w_lead   = {sqrt(1200*scale)}
 
 * junction areas and perimeters of one finger
 .param a_pair   = {0.29*w_pair}
 .param p_pair   = {2*w_pair+0.58}
+.param a_casc   = {0.29*w_casc}
+.param p_casc   = {2*w_casc+0.58}
 .param a_deg    = {0.29*w_deg}
 .param p_deg    = {2*w_deg+0.58}
 .param a_diode  = {0.29*w_diode}
 .param p_diode  = {2*w_diode+0.58}
 .param a_tail   = {0.29*w_tail}
 .param p_tail   = {2*w_tail+0.58}
+.param a_pmir   = {0.29*w_pmir}
+.param p_pmir   = {2*w_pmir+0.58}
 .param a_pcas   = {0.29*w_pcas}
 .param p_pcas   = {2*w_pcas+0.58}
+.param a_nmir   = {0.29*w_nmir}
+.param p_nmir   = {2*w_nmir+0.58}
 .param a_ncas   = {0.29*w_ncas}
 .param p_ncas   = {2*w_ncas+0.58}
 .param a_sink   = {0.29*w_sink}
 .param p_sink   = {2*w_sink+0.58}
-.param a_shift  = {0.29*w_shift}
-.param p_shift  = {2*w_shift+0.58}
+.param a_gate   = {0.29*w_gate}
+.param p_gate   = {2*w_gate+0.58}
 
-* ---- enable ------------------------------------------------------------------
+* ---- enable -----------------------------------------------------------------
 XMei   enb en  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5  as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMeip  enb en  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
 * pulls the bias diode down when disabled, so every branch is off
 XMoff  ib  enb vss vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 
-* ---- bias diode and tails, 2 x ib each ------------------------------------------
-XMb    ib  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail}                $ 3 uA/sq, L 4 against the Vds gap to the tails
-XMt1   s1  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2    $ copies of XMb
-XMt2   s2  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2    $ copies of XMb
+* ---- bias diode and tails, 2 x ib each --------------------------------------
+XMb    ib  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail}                               $ 3 uA/sq, L 4 against the Vds gap to the tails
+XMt1   s1  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ copies of XMb
+XMt2   s2  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ copies of XMb
 
-* ---- input pair and its cascodes ----------------------------------------------------
-* fingers of 7.9 um or more at units 9, so every OTA uses the same model bin
-XM1    e1  inp s1  vss sky130_fd_pr__nfet_01v8_lvt w={w_pair} l=0.25 as={a_pair} ad={a_pair} ps={p_pair} pd={p_pair} m=3 mult=3        $ 20 nA/sq, weak inversion, 0.26 pF input
-XM2    e2  inn s2  vss sky130_fd_pr__nfet_01v8_lvt w={w_pair} l=0.25 as={a_pair} ad={a_pair} ps={p_pair} pd={p_pair} m=3 mult=3        $ as XM1
-XMc1   d1  gq  e1  vss sky130_fd_pr__nfet_01v8_lvt w={w_pair} l=0.5  as={a_pair} ad={a_pair} ps={p_pair} pd={p_pair} m=3 mult=3        $ holds the pair's Vds off VDD
-XMc2   d2  gq  e2  vss sky130_fd_pr__nfet_01v8_lvt w={w_pair} l=0.5  as={a_pair} ad={a_pair} ps={p_pair} pd={p_pair} m=3 mult=3        $ as XMc1
+* ---- input pair and its cascodes --------------------------------------------
+* Pair, degeneration and diode fingers stay 7.9 um or wider at units 9, so
+* every OTA uses the same model bins for the devices that set Gm.
+XM1    e1  inp s1  vss sky130_fd_pr__nfet_01v8_lvt w={w_pair} l={0.25} as={a_pair} ad={a_pair} ps={p_pair} pd={p_pair} m=3 mult=3                      $ 20 nA/sq, weak inversion
+XM2    e2  inn s2  vss sky130_fd_pr__nfet_01v8_lvt w={w_pair} l={0.25} as={a_pair} ad={a_pair} ps={p_pair} pd={p_pair} m=3 mult=3                      $ as XM1
+XMc1   d1  gq  e1  vss sky130_fd_pr__nfet_01v8_lvt w={w_casc} l={0.25} as={a_casc} ad={a_casc} ps={p_casc} pd={p_casc} m=3 mult=3                      $ holds the pair's Vds off VDD, small for speed
+XMc2   d2  gq  e2  vss sky130_fd_pr__nfet_01v8_lvt w={w_casc} l={0.25} as={a_casc} ad={a_casc} ps={p_casc} pd={p_casc} m=3 mult=3                      $ as XMc1
 
-* ---- degeneration ------------------------------------------------------------------
+* ---- degeneration -----------------------------------------------------------
 * XMd and XMdt carry ib/2 from XMq1 and XMq2. XMd sits at nearly zero Vds like
-* XMr1 and XMr2, so their channel conductance tracks XMd's current over T.
-XMr1   s1  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_deg} l=2.5 as={a_deg} ad={a_deg} ps={p_deg} pd={p_deg} m=2 mult=2             $ W/L sets Gm per ib, L 2.5 for the flattest Gm over T
-XMr2   s2  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_deg} l=2.5 as={a_deg} ad={a_deg} ps={p_deg} pd={p_deg} m=2 mult=2             $ as XMr1
-XMd    dm  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_diode} l=1.25 as={a_diode} ad={a_diode} ps={p_diode} pd={p_diode}              $ lower half of the diode, near zero Vds
-XMdt   gr  gr  dm  vss sky130_fd_pr__nfet_01v8_lvt w={w_diode} l=1.25 as={a_diode} ad={a_diode} ps={p_diode} pd={p_diode} m=8 mult=8    $ 8x wide upper half keeps XMd near zero Vds
+* XMr1 and XMr2, so their channel conductance follows XMd's current over T.
+XMr1   s1  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_deg} l={2.5} as={a_deg} ad={a_deg} ps={p_deg} pd={p_deg} m=2 mult=2                            $ W/L sets Gm per ib, L 2.5 against 1.2 gives the flattest Gm over T
+XMr2   s2  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_deg} l={2.5} as={a_deg} ad={a_deg} ps={p_deg} pd={p_deg} m=2 mult=2                            $ as XMr1
+XMd    dm  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_diode} l={1.2} as={a_diode} ad={a_diode} ps={p_diode} pd={p_diode}                             $ lower half of the diode, near zero Vds
+XMdt   gr  gr  dm  vss sky130_fd_pr__nfet_01v8_lvt w={w_diode} l={1.2} as={a_diode} ad={a_diode} ps={p_diode} pd={p_diode} m=8 mult=8                  $ 8x wide upper half keeps XMd near zero Vds
 
-* ---- PMOS loads, copies and the degeneration feed ----------------------------------
-* Low-voltage cascodes on both sides, so the diodes and their copies see one
-* Vds. One finger carries ib/8 at Vov 0.25 V: W 1.4 um, L up to 20 um at units 9.
-XMp1   a1  d1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38 m=14 mult=14                  $ diode of the d1 side
-XMp1c  d1  vcp a1  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=14 mult=14 $ wide, L 4 against DIBL
-XMp2   a2  d2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38 m=14 mult=14                  $ diode of the d2 side
-XMp2c  d2  vcp a2  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=14 mult=14 $ as XMp1c
-XMq1   aq1 d1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38 m=2 mult=2                    $ 1/7 of the d1 diode, feeds XMdt
-XMq1c  gr  vcp aq1 vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=2 mult=2  $ as XMp1c
-XMq2   aq2 d2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38 m=2 mult=2                    $ signal of XMq1 cancels here
-XMq2c  gr  vcp aq2 vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=2 mult=2  $ as XMp1c
-XMp3   a3  d2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38 m=7 mult=7                    $ half copy of d2 into the NMOS mirror
-XMp3c  n3  vcp a3  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=7 mult=7  $ as XMp1c
-XMp4   a4  d1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38 m=14 mult=14                  $ full copy of d1, class A at the output
-XMp4c  o1  vcp a4  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=14 mult=14 $ as XMp1c
+* The sources' lead capacitors cancel the mirrors' excess phase, so the OTA's
+* phase at 1 MHz stays that of the earlier cell that the levels were tuned on.
+XCs1   s1  vss sky130_fd_pr__cap_mim_m3_1 w={w_lead} l={w_lead}                                                                     $ 2.4 pF x units/64
+XCs2   s2  vss sky130_fd_pr__cap_mim_m3_1 w={w_lead} l={w_lead}                                                                     $ as XCs1
 
-XMp5   a5  d1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38 m=14 mult=14                  $ second copy of d1
-XMp5c  o2  vcp a5  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=14 mult=14 $ as XMp1c
+* ---- PMOS loads, copies and the degeneration feed ---------------------------
+* Low-voltage cascodes on both sides, so every diode and its copies see one
+* Vds. A finger carries ib/8 at Vov 0.2 V. L 1 keeps VT high enough at ff, 85 C
+* for the diode's cascode to stay saturated.
+XMp1   a1  d1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir} m=14 mult=14                  $ diode of the d1 side
+XMp1c  d1  vcp a1  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=14 mult=14                  $ wide and L 2 against DIBL, sets the supply rejection
+XMp2   a2  d2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir} m=14 mult=14                  $ diode of the d2 side
+XMp2c  d2  vcp a2  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=14 mult=14                  $ as XMp1c
+XMq1   aq1 d1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir} m=2 mult=2                    $ 1/7 of the d1 diode feeds XMdt
+XMq1c  gr  vcp aq1 vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=2 mult=2                    $ as XMp1c
+XMq2   aq2 d2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir} m=2 mult=2                    $ signal of XMq1 cancels here
+XMq2c  gr  vcp aq2 vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=2 mult=2                    $ as XMp1c
+XMp3   a3  d2  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir} m=7 mult=7                    $ half copy of d2 into the NMOS mirror
+XMp3c  n3  vcp a3  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=7 mult=7                    $ as XMp1c
+XMp4   a4  d1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir} m=14 mult=14                  $ full copy of d1, class A at the output
+XMp4c  o1  vcp a4  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=14 mult=14                  $ as XMp1c
 
-* ---- NMOS mirror to the outputs, 1 : 2 : 2 ----------------------------------------
-XMn3   b3  n3  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l={l_nmir} as=0.203 ad=0.203 ps=1.98 pd=1.98 m=7 mult=7                    $ one finger ib/8 at Vov 0.2 V
-XMn3c  n3  vcn b3  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_ncas} ad={a_ncas} ps={p_ncas} pd={p_ncas} m=7 mult=7  $ wide cascode, L 2 against DIBL
-XMn4   b4  n3  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l={l_nmir} as=0.203 ad=0.203 ps=1.98 pd=1.98 m=14 mult=14                  $ twice XMn3
-XMn4c  o1  vcn b4  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_ncas} ad={a_ncas} ps={p_ncas} pd={p_ncas} m=14 mult=14 $ as XMn3c
+XMp5   a5  d1  vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir} m=14 mult=14                  $ second copy of d1
+XMp5c  o2  vcp a5  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas} m=14 mult=14                  $ as XMp1c
 
-XMn5   b5  n3  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l={l_nmir} as=0.203 ad=0.203 ps=1.98 pd=1.98 m=14 mult=14                  $ twice XMn3
-XMn5c  o2  vcn b5  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_ncas} ad={a_ncas} ps={p_ncas} pd={p_ncas} m=14 mult=14 $ as XMn3c
+* ---- NMOS mirror to the outputs, 1 : 2 : 2 --------------------------------------
+XMn3   b3  n3  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir} m=7 mult=7                    $ one finger ib/8 at Vov 0.15 V
+XMn3c  n3  vcn b3  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_ncas} ad={a_ncas} ps={p_ncas} pd={p_ncas} m=7 mult=7                    $ L 1 against DIBL
+XMn4   b4  n3  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir} m=14 mult=14                  $ twice XMn3
+XMn4c  o1  vcn b4  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_ncas} ad={a_ncas} ps={p_ncas} pd={p_ncas} m=14 mult=14                  $ as XMn3c
 
-* ---- cascode gates, ib/8 each ------------------------------------------------------
+XMn5   b5  n3  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir} m=14 mult=14                  $ twice XMn3
+XMn5c  o2  vcn b5  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_ncas} ad={a_ncas} ps={p_ncas} pd={p_ncas} m=14 mult=14                  $ as XMn3c
+
+* ---- cascode gates, ib/8 each -----------------------------------------------
 * Each gate comes from a stack of replica fingers: a cascode diode on three
-* mirror fingers in series, which sets the mirror Vds near 0.25 V at every corner.
-XMcb   vcp ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_sink} l={l_sink} as={a_sink} ad={a_sink} ps={p_sink} pd={p_sink}              $ ib/8 from XMb
-XMcx1  x1  vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38                                $ PMOS mirror finger
-XMcx2  x2  vcp x1  vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38                                $ PMOS mirror finger
-XMcx3  x3  vcp x2  vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38                                $ PMOS mirror finger
-XMcp   vcp vcp x3  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas}              $ PMOS cascode finger
+* mirror fingers in series, which keeps every mirror finger just saturated.
+XMcb   vcp ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_sink} l={l_sink} as={a_sink} ad={a_sink} ps={p_sink} pd={p_sink}                               $ ib/8 from XMb
+XMcx1  x1  vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ PMOS mirror finger
+XMcx2  x2  vcp x1  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ PMOS mirror finger
+XMcx3  x3  vcp x2  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ PMOS mirror finger
+XMcp   vcp vcp x3  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas}                               $ PMOS cascode finger
 
-XMkx1  k1  vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38                                $ copy of the vcp stack
-XMkx2  k2  vcp k1  vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38                                $ copy of the vcp stack
-XMkx3  k3  vcp k2  vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38                                $ copy of the vcp stack
-XMk    vcn vcp k3  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas}              $ copy of the vcp stack
-XMcn   vcn vcn y3  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_ncas} ad={a_ncas} ps={p_ncas} pd={p_ncas}              $ NMOS cascode finger
-XMnx3  y3  vcn y2  vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l={l_nmir} as=0.203 ad=0.203 ps=1.98 pd=1.98                                $ NMOS mirror finger
-XMnx2  y2  vcn y1  vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l={l_nmir} as=0.203 ad=0.203 ps=1.98 pd=1.98                                $ NMOS mirror finger
-XMnx1  y1  vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l={l_nmir} as=0.203 ad=0.203 ps=1.98 pd=1.98                                $ NMOS mirror finger
+XMkx1  k1  vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ copy of the vcp stack
+XMkx2  k2  vcp k1  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ copy of the vcp stack
+XMkx3  k3  vcp k2  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ copy of the vcp stack
+XMk    vcn vcp k3  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas}                               $ copy of the vcp stack
+XMcn   vcn vcn y3  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_ncas} ad={a_ncas} ps={p_ncas} pd={p_ncas}                               $ NMOS cascode finger
+XMnx3  y3  vcn y2  vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir}                               $ NMOS mirror finger
+XMnx2  y2  vcn y1  vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir}                               $ NMOS mirror finger
+XMnx1  y1  vcn vss vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir}                               $ NMOS mirror finger
 
-* gq rides on the sources' midpoint cm, so the pair keeps 0.25 V of Vds at any
-* supply. Its ib/8 comes from a separate copy, never from the pair itself, so
-* no state with the pair and its cascodes off can hold.
-XMgx1  g1  vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38                                $ copy of the vcp stack
-XMgx2  g2  vcp g1  vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38                                $ copy of the vcp stack
-XMgx3  g3  vcp g2  vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l={l_pmir} as=0.406 ad=0.406 ps=3.38 pd=3.38                                $ copy of the vcp stack
-XMgk   gq  vcp g3  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas}              $ copy of the vcp stack
-XMg    gq  gq  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_shift} l={l_shift} as={a_shift} ad={a_shift} ps={p_shift} pd={p_shift}        $ strong inversion, 0.25 V above XMc1's Vgs
+* gq rides on the sources' midpoint cm, so the pair keeps its Vds at any
+* supply. Its current comes from a copy of the vcp stack, never from the pair,
+* so no state with the pair and its cascodes off can hold.
+XMgx1  g1  vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ copy of the vcp stack
+XMgx2  g2  vcp g1  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ copy of the vcp stack
+XMgx3  g3  vcp g2  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ copy of the vcp stack
+XMgk   gq  vcp g3  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas}                               $ copy of the vcp stack
+XMg    gq  gq  h3  vss sky130_fd_pr__nfet_01v8_lvt w={w_gate} l={l_gate} as={a_gate} ad={a_gate} ps={p_gate} pd={p_gate}                               $ quarter of an XMc1 finger
+XMgy3  h3  gq  h2  vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir}                               $ NMOS mirror finger
+XMgy2  h2  gq  h1  vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir}                               $ NMOS mirror finger
+XMgy1  h1  gq  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir}                               $ NMOS mirror finger
 
 .ends ota2
