@@ -57,13 +57,15 @@
 * ---- enable -----------------------------------------------------------------
 XMei   enb en  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5  as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMeip  enb en  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
-* pulls the bias diode down when disabled, so every branch is off
-XMoff  ib  enb vss vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
+* Only the tails are switched. The bias branches stay on when disabled, so the
+* large cascode gate nodes need no slewing when the OTA is enabled.
+XMon   tg  en  ib  vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
+XMoff  tg  enb vss vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 
 * ---- bias diode and tails, 2 x ib each --------------------------------------
 XMb    ib  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail}                               $ 3 uA/sq, L 4 against the Vds gap to the tails
-XMt1   s1  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ copies of XMb
-XMt2   s2  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ copies of XMb
+XMt1   s1  tg  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ copies of XMb
+XMt2   s2  tg  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ copies of XMb
 
 * ---- input pair and its cascodes --------------------------------------------
 * Pair, degeneration and diode fingers stay 7.9 um or wider at units 9, so
