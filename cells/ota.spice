@@ -78,10 +78,10 @@ XMc2   d2  gq  e2  vss sky130_fd_pr__nfet_01v8_lvt w={w_casc} l={0.25} as={a_cas
 * ---- degeneration -----------------------------------------------------------
 * XMd and XMdt carry ib/2 from XMq1 and XMq2. XMd sits at nearly zero Vds like
 * XMr1 and XMr2, so their channel conductance follows XMd's current over T.
-XMr1   s1  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_deg} l={2.5} as={a_deg} ad={a_deg} ps={p_deg} pd={p_deg} m=2 mult=2                            $ W/L sets Gm per ib, L 2.5 against 1.2 gives the flattest Gm over T
+XMr1   s1  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_deg} l={2.5} as={a_deg} ad={a_deg} ps={p_deg} pd={p_deg} m=2 mult=2                            $ W/L sets Gm per ib, L 2.5 against 1.1 sets the Gm drift over T
 XMr2   s2  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_deg} l={2.5} as={a_deg} ad={a_deg} ps={p_deg} pd={p_deg} m=2 mult=2                            $ as XMr1
-XMd    dm  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_diode} l={1.2} as={a_diode} ad={a_diode} ps={p_diode} pd={p_diode}                             $ lower half of the diode, near zero Vds
-XMdt   gr  gr  dm  vss sky130_fd_pr__nfet_01v8_lvt w={w_diode} l={1.2} as={a_diode} ad={a_diode} ps={p_diode} pd={p_diode} m=8 mult=8                  $ 8x wide upper half keeps XMd near zero Vds
+XMd    dm  gr  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_diode} l={1.1} as={a_diode} ad={a_diode} ps={p_diode} pd={p_diode}                             $ lower half of the diode, near zero Vds
+XMdt   gr  gr  dm  vss sky130_fd_pr__nfet_01v8_lvt w={w_diode} l={1.1} as={a_diode} ad={a_diode} ps={p_diode} pd={p_diode} m=8 mult=8                  $ 8x wide upper half keeps XMd near zero Vds
 
 * The sources' lead capacitors cancel the mirrors' excess phase, so the OTA's
 * phase at 1 MHz stays that of the earlier cell that the levels were tuned on.
