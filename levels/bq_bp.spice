@@ -9,20 +9,20 @@
 
 * ---- integrator 1 ------------------------------------------------------------
 Xc1   in n1 z1 vg c1a vdd vss cdin sinkp=9 sinkn=22 leg=12
-Xg11  z1 vg n1 out b1q testb vdd vss ota2 u=20
-Xg12  z1 vg p2 b1a vdd vdd vss ota u=79
+Xg11  z1 vg n1 out b1q testb vdd vss ota2 units=20
+Xg12  z1 vg p2 b1a vdd vdd vss ota units=79
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=1.660
 * the 1 pF that zref once added to z1 in normal mode is now drawn here
 XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=132.24 l=132.24
 
 * ---- integrator 2 ------------------------------------------------------------
 Xc2   p2 z2 vg c1b vdd vss conveyor sink=21 leg=12
-Xg22  z2 vg n1 b1b vdd vdd vss ota u=79
+Xg22  z2 vg n1 b1b vdd vdd vss ota units=79
 XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=1.660
 XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=131.78 l=131.78
 
 * ---- test mode ---------------------------------------------------------------
-Xgp   vg z1 z1 btp test vdd vss ota u=9
+Xgp   vg z1 z1 btp test vdd vss ota units=9
 Xgn   z1 zref osc btn test testb sample vdd vss testpair
 
 * ---- estimated wire loads ------------------------------------------------------
