@@ -151,3 +151,8 @@ schematic, no mismatch samples).
 
 At ss_cold about 2 % of the 3.65 % is the tester's code, two codes below the AC
 centre at 27 C; the rest is the drift from 27 C, 1.8 V to -40 C, 1.62 V.
+
+The new cell raises the filter's THD to 1.00 % at ss_cold and 1.34 % at ff_hot
+(``thd``, schematic) through its second harmonic at 1 MHz, which is still open
+(note "OTA second harmonic at 1 MHz (open)"). Power at tt is 2.63 mW, down from
+2.82 mW (``thd``, schematic).
