@@ -73,7 +73,8 @@ datasheet and in ``signoff/pending``.
      - serious
      - A window opened by 16 settling cycles counted an oscillation that was
        still growing, which took the count error to 1.65 %.
-     - The counter waits 320 CLK periods after TEST, then counts 32 cycles.
+     - The counter waits on a timer after TEST (450 CLK periods since the
+       sample phase of DR-12), then counts 32 cycles.
      - ``rtl/counter.sv``; ``count`` at every corner. The counter's own
        self-checking bench is not built yet (listed in ``signoff/pending``).
    * - DR-8
@@ -125,8 +126,8 @@ A second reading of the plan and the specification raised two more cases.
        cannot reach because IIN is driven by the mixer. Grown from noise, the
        oscillation misses the 40 us start-up limit and is counted while still
        growing.
-     - ``testpair`` makes the kick on chip: a timer started by the TEST edge
-       sinks 2 x I(ib) from z1 for about 0.5 us. The benches and the tester
+     - ``testpair`` makes the kick on chip: a timer started at the end of the
+       sample phase sinks 6 x I(ib) from z1 for about 0.5 us. The benches and the tester
        apply no pulse to IIN.
      - ``count`` (test_startup and test_count at every corner).
    * - A-2
@@ -151,11 +152,12 @@ comparator output is high and pulls it out while it is low. The amplitude then
 settles where (4/pi) I(ib) / A equals g_p, about 45 mV at tt, ss_cold and
 ff_hot (section 1 with the comparator, plain ngspice). The comparator's delay and
 hysteresis add a small phase lag that pulls f_osc by about 1 %, which K absorbs.
-The comparator compares z1 with zref, a level of z1 sampled on a grounded MIM
-while TEST is low and held while it is high, because the DC level of z1 is set
-by offsets and can sit beyond the hysteresis from V_VG. This change has not had
-a review of its own; it is covered by ``count`` at every corner and by the
-mismatch samples of ``trimmed``, whose trim runs the test mode.
+The comparator compares z1 with zref, a 1 pF grounded MIM that the comparator
+itself charges during the sample phase of DR-12, so that zref holds z1's
+resting level less the comparator's own offset. This change and the sample
+phase were reviewed at the first landing (section 4) and are covered by
+``testmode``, ``count`` at every corner and the mismatch samples of
+``trimmed``, whose trim runs the test mode.
 
 4. Review at the first landing
 ==============================

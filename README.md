@@ -27,7 +27,7 @@ pick the trim code.
       +-----v------+   OSC   +-----------------------------------+           |
       | comp       |-------->| counter: 450 CLK wait, 32 periods |<----------+
       +------------+         +-----------------------------------+--> COUNT[9:0], DONE
-  biquad = two MCDTAs + two grounded cap_mim_m3_1; MCDTA = cdi or cdin + one or two OTAs
+  biquad = two MCDTAs + two grounded cap_mim_m3_1; MCDTA = cdi, cdin or conveyor + one or two OTAs
 ```
 
 ## 2. Results
@@ -65,11 +65,11 @@ Pass the tests (`signoff run` on each configuration in `signoff/`, then pytest):
 
 | folder | contents |
 |---|---|
-| `cells/` | leaf subcircuits, one a file (ota, ota2, cdi, cdin, cfollow, testpair, biasbank, vref, comp) |
+| `cells/` | leaf subcircuits, one a file (ota, ota2, cdi, cdin, conveyor, cfollow, testpair, biasbank, vref, comp) |
 | `levels/` | mcdta, bq_bp, bq_hpn, bq_lpn and the analog top mekband |
-| `benches/` | ngspice decks, command benches and the measurement code |
+| `benches/` | ngspice decks, command benches, the measurement code and the crossing corners (`crossings.toml`, outside CI) |
 | `rtl/` | the counter and its co-simulation wrapper |
 | `tester/` | the production trim procedure |
 | `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table and design notes |
-| `tests/` | pytest tests, with inputs in `tests/cases/` |
+| `doc/` | design review table, crossing runs, design notes and the results generator |
+| `tests/` | pytest tests, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
