@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-# fc/f_osc at tt: fc 1.0109 MHz over f_osc 0.98806 MHz, count bench at tt (schematic)
-K_TT = 1.0231
+# fc/f_osc at tt: fc 1.00265 MHz over f_osc 0.98377 MHz, count bench at tt (schematic)
+K_TT = 1.0192
 
 CLOCK_HZ        = 10e6
 PERIODS         = 32
