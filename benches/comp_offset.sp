@@ -18,11 +18,13 @@ Vrest  rest 0 0.6
 XV vg vr vdd 0 vref
 
 * ------------------------------------------------------------------------------
-* Input at V_VG through 10 kOhm while sampling (0..1.5 us), then a +-20 mV
-* triangle at 4 mV/us: up through 4.5..14.5 us, down through 14.5..24.5 us
+* Input at V_VG through 10 kOhm while sampling (0..1.5 us), then a +-40 mV
+* triangle at 8 mV/us: up through 4.5..14.5 us, down through 14.5..24.5 us.
+* The span reaches well past the relay's window, so that a threshold outside
+* the window is measured and not lost for want of an edge.
 * ------------------------------------------------------------------------------
 Bstim  src 0 V = v(vg)
-+ + pwl(time, 0, 0, 2u, 0, 4.5u, -0.02, 14.5u, 0.02, 24.5u, -0.02, 1, -0.02)
++ + pwl(time, 0, 0, 2u, 0, 4.5u, -0.04, 14.5u, 0.04, 24.5u, -0.04, 1, -0.04)
 Rsrc   src inp 10k
 Bdiff  diff 0 V = v(inp) - v(vg)
 
