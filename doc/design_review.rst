@@ -184,8 +184,10 @@ The test-mode change of section 3 was reviewed on its own at the same time.
      - Test mode opens with an on-chip sample phase, started by the TEST edge
        and by a power-on reset. Relay and kick stay off while comp follows
        onto zref. Then zref is held, the kick is made and the relay enabled.
-     - ``testmode`` cases ramp, retest and early (own rows on DONE and the
-       count error at every corner).
+     - ``testmode`` cases power_ramp, retest and late_test (own rows on DONE
+       and the count error at every corner). power_ramp and late_test are
+       open: section 1 can lock into a limit cycle after the supply ramp
+       (``doc/failures/section1-power-up-limit-cycle.rst``).
    * - DR-13
      - serious
      - comp's offset (sigma 14 mV at tt) was as large as the window in which
@@ -211,18 +213,21 @@ The test-mode change of section 3 was reviewed on its own at the same time.
      - Every m= on a kit device carries mult=. The devices that set each
        section's omega0, Q and zero are sized to track within 0.5 %.
      - ``trimmed`` on the 10 samples (own rows centre_frequency_mismatch,
-       gain_mismatch, passband_flatness_mismatch, input_offset_mismatch).
+       gain_mismatch, passband_flatness_mismatch, input_offset_mismatch),
+       ``cdi_char`` gain spread. Open (``doc/failures/mismatch-trim.rst``).
    * - DR-16
      - serious
      - Power was 2.82 mW at tt against 2.5 mW. The six differencing inputs took
        701 uA and each OTA drew 8.3 ib, 1.5 ib of it bias overhead.
-     - The unused n inputs of the second cell of each section removed, class-A
-       bias and OTA overhead cut.
+     - The second cell of each section is a single-input ``conveyor``,
+       class-A bias is set per terminal, and each OTA draws 6.6 ib in place
+       of 8.3 ib.
      - ``thd`` prints power_mw and the supply current of every block.
    * - DR-17
      - minor
      - The tester's code at 27 C on ss sat 1.6 codes below the AC centre,
        because the relay frequency error moves with comp's delay and
        hysteresis.
-     - The trim point itself is judged.
+     - The trim point itself is judged, and the comparator is faster with
+       less hysteresis.
      - ``trimmed`` prints fc_point_error_pct (own row trim_point).
