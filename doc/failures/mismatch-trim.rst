@@ -10,10 +10,13 @@ in the first landing's run. Below 0.45 MHz it holds 44.5 dB on every sample.
 
 Two causes are known. The current gains of the differencing inputs spread by
 about 1.9 % (1 sigma, ``cdi_char``), against the 0.5 % that the sections'
-omega0 may move against each other. And on the worst samples the trim code
-is 8 to 12 codes from where the AC response would put it, which is far more
-than the gain spread explains; the test oscillation on those samples has not
-been looked at yet. Every m= on a kit device now carries mult=, so the spreads
+omega0 may move against each other. And on the three worst samples the trim code
+is 5 to 17 codes from where the AC response at 27 C would put it, which is far
+more than the gain spread explains: samples 8 and 9 count 377 and 386 where the
+other eight count 317 to 339, so their test oscillation runs about 15 % slow
+while their filter runs 10 % fast. The test oscillation on those samples has
+not been looked at yet; the large-signal state of section 1 after power-up
+(``section1-power-up-limit-cycle.rst``) is one candidate. Every m= on a kit device now carries mult=, so the spreads
 above are those of the devices as sized.
 
 The rows centre_frequency_mismatch, gain_mismatch, passband_flatness_mismatch,
