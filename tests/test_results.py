@@ -99,3 +99,13 @@ def test_report_without_spec_fails(tmp_path):
     bad.write_text(json.dumps({"verdict": "PASS", "checks": {}}))
     with pytest.raises(results.ResultsError, match="no spec check"):
         results.states(bad)
+
+
+def test_statistic_and_stretch_rows():
+    spec_rows = [{"name": "offset", "min": -10, "max": 10, "samples": 30, "statistic": "3sigma", "unit": "mV"},
+                 {"name": "quiet", "max": 15, "stretch": True, "unit": "nA rms"}]
+    measured = {"offset": [("tt, 3sigma of 30 samples", -1.7, "schematic"), ("tt, 3sigma of 30 samples", 2.3, "schematic")],
+                "quiet": [("tt", 18.4, "schematic")]}
+    lines = results.table(spec_rows, measured, {})
+    assert lines[2] == "| offset | -10 to 10 mV |  |  | 3sigma: -1.7 to 2.3 | schematic | not run |"
+    assert lines[3] == "| quiet | <= 15 nA rms | 18.4 | 18.4 (tt) |  | schematic | printed (stretch) |"
