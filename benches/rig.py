@@ -1,6 +1,7 @@
 # ==============================================================================
 # rig.py    whole-filter decks for the command benches
 # ==============================================================================
+import math
 import os
 import re
 import subprocess
@@ -281,14 +282,29 @@ def test_mode_run(name, temp, vdd, code=16):
             "z1_file": os.path.join(env("SIGNOFF_DIR"), f"{name}_z1.txt")}
 
 
+def logic_level(name, level, vdd):
+    """True or False for a pin voltage within 20 % of a rail; anything else fails."""
+    if isinstance(level, bool) or not isinstance(level, (int, float)) or not math.isfinite(level):
+        raise ValueError(f"{name} reads {level!r}, not a voltage")
+    if min(abs(level), abs(level - vdd)) > 0.2 * vdd:
+        raise ValueError(f"{name} reads {level:.3f} V, neither low nor high")
+    return level > vdd / 2
+
+
+def count_from_levels(levels, vdd):
+    """COUNT from its ten pin voltages, least significant first."""
+    if len(levels) != 10:
+        raise ValueError(f"COUNT has ten pins, {len(levels)} were read")
+    return sum(logic_level(f"COUNT{bit}", level, vdd) << bit for bit, level in enumerate(levels))
+
+
 def read_count(values, vdd):
     """COUNT and DONE from the logic levels measured at the end of the window."""
-    levels = need(values, "done_v", *(f"count{bit}_v" for bit in range(10)))
-    if not all(-0.1 * vdd < level < 1.1 * vdd for level in levels):
-        raise BenchError(f"counter outputs outside 0..{vdd} V: {levels}")
-    done = levels[0] > vdd / 2
-    count = sum((level > vdd / 2) << bit for bit, level in enumerate(levels[1:]))
-    return count, done
+    done_v, *levels = need(values, "done_v", *(f"count{bit}_v" for bit in range(10)))
+    try:
+        return count_from_levels(levels, vdd), logic_level("DONE", done_v, vdd)
+    except ValueError as error:
+        raise BenchError(f"counter outputs: {error}") from None
 
 
 def settle_cycles(path=os.path.join(ROOT, "rtl", "counter.sv")):

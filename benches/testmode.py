@@ -61,19 +61,6 @@ def stop_time(case):
 
 # ---- counter outputs ------------------------------------------------------------
 
-def count_from_levels(levels, vdd):
-    """COUNT from its ten pin voltages, least significant first."""
-    if len(levels) != 10:
-        raise ValueError(f"COUNT has ten pins, {len(levels)} were read")
-    count = 0
-    for bit, level in enumerate(levels):
-        level = measure._finite(f"COUNT{bit}", level)
-        if min(abs(level), abs(level - vdd)) > 0.2 * vdd:
-            raise ValueError(f"COUNT{bit} reads {level:.3f} V, neither low nor high")
-        count |= (level > vdd / 2) << bit
-    return count
-
-
 def error_pct(count, done, fc):
     """Centre frequency error of the count's prediction, in percent of the AC fc."""
     return measure.count_error_pct(tester.characterise_fc(count, done), fc)
@@ -154,10 +141,7 @@ def run_case(name, base):
     control += ["let zz = v(z1) - v(vg)", "linearize zz", f"wrdata {name}_z1.txt zz"]
     log = rig.run(name, rig.deck(f"testmode {name}", netlist(case), control))
     values = rig.figures(log)
-    levels = rig.need(values, *(f"count{bit}_v" for bit in range(10)))
-    (done_v,) = rig.need(values, "done_v")
-    if min(abs(done_v), abs(done_v - vdd)) > 0.2 * vdd:
-        raise rig.BenchError(f"{name}: DONE reads {done_v:.3f} V, neither low nor high")
+    count, done = rig.read_count(values, vdd)
 
     record = measure.read_wrdata(os.path.join(folder, f"{name}_z1.txt"), 2)
     start = timer_start(case)
@@ -166,7 +150,7 @@ def run_case(name, base):
     except ValueError as error:
         print(f"{name}: no settled oscillation: {error}", file=sys.stderr)
         ready = None
-    return {"done": done_v > vdd / 2, "count": count_from_levels(levels, vdd), "ready": ready}
+    return {"done": done, "count": count, "ready": ready}
 
 
 # ---- bench ---------------------------------------------------------------------------

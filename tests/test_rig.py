@@ -72,7 +72,7 @@ def test_read_count_missing_or_garbled_fails():
         rig.read_count(values, 1.8)
     values = levels(320, True)
     values["done_v"] = 7.0
-    with pytest.raises(rig.BenchError, match="outside"):
+    with pytest.raises(rig.BenchError, match="neither low nor high"):
         rig.read_count(values, 1.8)
 
 

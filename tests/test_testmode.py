@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import rig  # noqa: E402
 import testmode  # noqa: E402
 from tester import trim  # noqa: E402
 
@@ -23,23 +24,23 @@ def levels(count, vdd=VDD):
 
 @pytest.mark.parametrize("count", [0, 1, 320, 453, 512, 1023])
 def test_count_known_values(count):
-    assert testmode.count_from_levels(levels(count), VDD) == count
+    assert rig.count_from_levels(levels(count), VDD) == count
 
 
 def test_count_bit_order_is_least_first():
-    assert testmode.count_from_levels(levels(1), VDD) == 1
-    assert testmode.count_from_levels(list(reversed(levels(1))), VDD) == 512
+    assert rig.count_from_levels(levels(1), VDD) == 1
+    assert rig.count_from_levels(list(reversed(levels(1))), VDD) == 512
 
 
 def test_count_near_rails_accepted():
     near = [0.05 if level == 0 else VDD - 0.05 for level in levels(321)]
-    assert testmode.count_from_levels(near, VDD) == 321
+    assert rig.count_from_levels(near, VDD) == 321
 
 
 @pytest.mark.parametrize("pins", [levels(5)[:9], levels(5) + [0.0], []])
 def test_count_wrong_pin_count(pins):
     with pytest.raises(ValueError, match="ten pins"):
-        testmode.count_from_levels(pins, VDD)
+        rig.count_from_levels(pins, VDD)
 
 
 @pytest.mark.parametrize("bad", [0.9, float("nan"), None, "1.8"])
@@ -47,7 +48,7 @@ def test_count_garbled_pin(bad):
     pins = levels(320)
     pins[3] = bad
     with pytest.raises(ValueError):
-        testmode.count_from_levels(pins, VDD)
+        rig.count_from_levels(pins, VDD)
 
 
 # ---- error figure ------------------------------------------------------------
