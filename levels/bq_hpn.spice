@@ -9,12 +9,62 @@
 * ---- integrator 1 ------------------------------------------------------------
 Xm1   in n1 z1 out n1 p2 vg c2a b2q b2a vdd vss mcdta units1=9 units2=78 sinkp=9 sinkn=23 leg=12
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=0.689
-XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=149.32 l=149.32
+* C1: 5 x 5 units of 29.73 um, 44.68 pF, the 44.69 pF of one 149.32 um plate
+XC1_00 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_01 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_02 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_03 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_04 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_05 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_06 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_07 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_08 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_09 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_10 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_11 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_12 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_13 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_14 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_15 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_16 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_17 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_18 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_19 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_20 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_21 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_22 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_23 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC1_24 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 
 * ---- integrator 2 ------------------------------------------------------------
 Xm2   p2 z2 n1 out vg c2b b2b b2z vdd vss mcdtan units1=78 units2=22 sink=23 leg=12
 XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=0.689
-XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=149.32 l=149.32
+* C2: 5 x 5 units of 29.73 um, 44.68 pF, the 44.69 pF of one 149.32 um plate
+XC2_00 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_01 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_02 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_03 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_04 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_05 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_06 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_07 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_08 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_09 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_10 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_11 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_12 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_13 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_14 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_15 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_16 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_17 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_18 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_19 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_20 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_21 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_22 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_23 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XC2_24 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 
 * ---- estimated wire loads ------------------------------------------------------
 Cw1   z1 vss 60f
