@@ -7,7 +7,9 @@
 .subckt bq_hpn in out vg b2a b2b b2q b2z c2a c2b vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
-Xm1   in n1 z1 out n1 p2 vg c2a b2q b2a vdd vss mcdta units1=9 units2=78 sinkp=9 sinkn=23 leg=12
+Xc1   in n1 z1 out vg c2a vdd vss cdi sinkp=9 sinkn=23 leg=12
+Xg11  z1 vg n1 b2q vdd vdd vss ota units=9
+Xg12  z1 vg p2 b2a vdd vdd vss ota units=78
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=0.689
 * C1: 5 x 5 units of 29.73 um, 44.68 pF, the 44.69 pF of one 149.32 um plate
 XC1_00 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
@@ -37,7 +39,9 @@ XC1_23 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 XC1_24 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 
 * ---- integrator 2 ------------------------------------------------------------
-Xm2   p2 z2 n1 out vg c2b b2b b2z vdd vss mcdtan units1=78 units2=22 sink=23 leg=12
+Xc2   p2 z2 vg c2b vdd vss conveyor sink=23 leg=12
+Xg22  z2 vg n1 b2b vdd vdd vss ota units=78
+Xg21  z2 vg out b2z vdd vdd vss ota units=22
 XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=0.689
 * C2: 5 x 5 units of 29.73 um, 44.68 pF, the 44.69 pF of one 149.32 um plate
 XC2_00 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
