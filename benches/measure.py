@@ -146,6 +146,66 @@ def flatness(freq, gain_db, band=(0.85e6, 1.18e6)):
     return float(np.max(inside) - np.min(inside))
 
 
+
+def _extremum(freq, values, index):
+    """Vertex of the parabola through three points around index, in log f."""
+    x = np.log10(freq[index - 1:index + 2])
+    y = values[index - 1:index + 2]
+    slopes = np.diff(y) / np.diff(x)
+    curvature = (slopes[1] - slopes[0]) / (x[2] - x[0])
+    if curvature == 0:
+        return float(freq[index])
+    vertex = (x[0] + x[1]) / 2 - slopes[0] / (2 * curvature)
+    return float(10 ** np.clip(vertex, x[0], x[2]))
+
+
+def _magnitude(freq, magnitude):
+    freq, magnitude = _record("freq", freq, "magnitude", magnitude)
+    if freq[0] <= 0:
+        raise ValueError("freq must be positive")
+    if freq.size < 3:
+        raise ValueError(f"freq holds {freq.size} points, at least 3 are needed")
+    if np.any(magnitude < 0):
+        raise ValueError("magnitude must not be negative")
+    return freq, magnitude
+
+
+def peak_frequency(freq, magnitude, margin_db=3.0):
+    """Frequency of the highest magnitude, between sweep points.
+
+    The peak must stand margin_db above both ends of the sweep.
+    """
+    freq, magnitude = _magnitude(freq, magnitude)
+    if np.any(magnitude == 0):
+        raise ValueError("magnitude must be positive")
+    gain_db = 20 * np.log10(magnitude)
+    index = int(np.argmax(gain_db))
+    if gain_db[index] - max(gain_db[0], gain_db[-1]) < margin_db:
+        raise ValueError(f"no peak {margin_db:g} dB above both ends of the sweep")
+    return _extremum(freq, gain_db, index)
+
+
+def notch_frequency(freq, magnitude, margin_db=6.0):
+    """Frequency of the lowest magnitude, between sweep points.
+
+    Power is fitted rather than dB, because it is smooth through a deep notch.
+    The notch must lie margin_db below both ends of the sweep.
+    """
+    freq, magnitude = _magnitude(freq, magnitude)
+    index = int(np.argmin(magnitude))
+    if magnitude[index] * 10 ** (margin_db / 20) > min(magnitude[0], magnitude[-1]):
+        raise ValueError(f"no notch {margin_db:g} dB below both ends of the sweep")
+    return _extremum(freq, magnitude ** 2, index)
+
+
+def pole_and_notch(path):
+    """Pole and notch frequencies from a wrdata file of band-pass and notch magnitudes."""
+    data = read_wrdata(path, 4)
+    if not np.array_equal(data[:, 0], data[:, 2]):
+        raise ValueError(f"{path}: the two frequency columns differ")
+    return peak_frequency(data[:, 0], data[:, 1]), notch_frequency(data[:, 0], data[:, 3])
+
+
 # ---- transient ---------------------------------------------------------------
 
 def harmonic_amplitudes(t, y, f0, periods, orders):

@@ -18,6 +18,8 @@ TEST_RISE = 1e-6
 TEST_END = 96e-6
 CLOCK_HZ = 10e6
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([^\"'\s]+)", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -47,6 +49,34 @@ def code_levels(code, vdd):
 
 # ---- netlist -------------------------------------------------------------------
 
+def defined_cells(path, seen=None):
+    """Names of the subcircuits that a netlist and its includes define, in lower case."""
+    seen = set() if seen is None else seen
+    path = os.path.abspath(path)
+    if path in seen:
+        return set()
+    seen.add(path)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read netlist {path}: {error}") from None
+    names = {name.lower() for name in SUBCKT.findall(text)}
+    for include in INCLUDE.findall(text):
+        names |= defined_cells(os.path.join(os.path.dirname(path), include), seen)
+    return names
+
+
+def unlisted_levels(levels=LEVELS):
+    """Levels that the cells under test do not hold, so that the decks include them.
+
+    A level listed as a cell arrives in $SIGNOFF_NETLIST, as its schematic or its
+    extracted layout, and a second copy from levels/ would define it twice.
+    """
+    listed = defined_cells(env("SIGNOFF_NETLIST"))
+    return [level for level in levels if level.lower() not in listed]
+
+
 def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None):
     """Deck body: the filter, its sources and loads; signal lines drive IIN."""
     lines = [
@@ -56,7 +86,7 @@ def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None):
     if vdd is not None:
         # the tester's supply, for the edges and bridge thresholds too
         lines.append(f".param vdd={vdd}")
-    lines += levels or [f".include {ROOT}/levels/{level}.spice" for level in LEVELS]
+    lines += levels or [f".include {ROOT}/levels/{level}.spice" for level in unlisted_levels()]
     lines += [
         "* supply, reference current, controls",
         "Vdd   vdd 0 {vdd}",
@@ -110,13 +140,16 @@ def logical_lines(text):
     return lines
 
 
-def metered_levels(root=ROOT, levels=LEVELS, top="mekband"):
+def metered_levels(root=ROOT, levels=None, top="mekband"):
     """Copies of the levels with each instance's vdd through its own 0 V source.
 
     Returns the include lines and one meter per instance: its current vector,
-    its path below the top, and its subcircuit.
+    its path below the top, and its subcircuit. A level listed as a cell is left
+    out, so its instance is metered as a whole.
     """
     run_dir = env("SIGNOFF_DIR")
+    if levels is None:
+        levels = unlisted_levels()
     meters = {}
     for level in levels:
         with open(os.path.join(root, "levels", f"{level}.spice")) as handle:

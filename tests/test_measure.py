@@ -198,6 +198,85 @@ def test_flatness_band_outside_data():
         measure.flatness(freq, bandpass_db(freq))
 
 
+# ---- pole and notch ------------------------------------------------------------
+
+def section(freq, f0=0.786e6, fn=0.4161e6, q=8.656):
+    """Band-pass and high-pass notch magnitudes of one biquad."""
+    s = 2j * np.pi * freq
+    w0, wn = 2 * np.pi * f0, 2 * np.pi * fn
+    denominator = s ** 2 + s * w0 / q + w0 ** 2
+    return np.abs(s * w0 / q / denominator), np.abs((s ** 2 + wn ** 2) / denominator)
+
+
+SWEEP = np.logspace(math.log10(0.2e6), math.log10(2e6), 401)
+
+
+def test_pole_and_notch_between_sweep_points():
+    band, notch = section(SWEEP)
+    assert measure.peak_frequency(SWEEP, band) == pytest.approx(0.786e6, rel=1e-4)
+    assert measure.notch_frequency(SWEEP, notch) == pytest.approx(0.4161e6, rel=1e-4)
+
+
+def test_pole_and_notch_follow_the_section():
+    band, notch = section(SWEEP, f0=0.9e6, fn=0.3e6)
+    assert measure.peak_frequency(SWEEP, band) == pytest.approx(0.9e6, rel=1e-4)
+    assert measure.notch_frequency(SWEEP, notch) == pytest.approx(0.3e6, rel=1e-4)
+
+
+def test_peak_of_the_notch_output_is_not_the_notch():
+    _, notch = section(SWEEP)
+    assert measure.peak_frequency(SWEEP, notch) > 0.786e6
+
+
+def test_band_pass_has_no_notch():
+    band, _ = section(SWEEP)
+    with pytest.raises(ValueError, match="no notch"):
+        measure.notch_frequency(SWEEP, band)
+
+
+def test_monotonic_response_has_no_peak():
+    with pytest.raises(ValueError, match="no peak"):
+        measure.peak_frequency(SWEEP, SWEEP / 1e6)
+    with pytest.raises(ValueError, match="no peak"):
+        measure.peak_frequency(SWEEP, np.ones_like(SWEEP))
+
+
+@pytest.mark.parametrize("freq, magnitude", [
+    (SWEEP[::-1], section(SWEEP)[0]),
+    (SWEEP, np.where(SWEEP > 1e6, np.nan, section(SWEEP)[0])),
+    (SWEEP, -section(SWEEP)[0]),
+    (SWEEP[:-1], section(SWEEP)[0]),
+    (SWEEP[:2], section(SWEEP)[0][:2]),
+    (SWEEP, ["peak"] * SWEEP.size),
+])
+def test_pole_and_notch_garbled(freq, magnitude):
+    with pytest.raises(ValueError):
+        measure.peak_frequency(freq, magnitude)
+    with pytest.raises(ValueError):
+        measure.notch_frequency(freq, magnitude)
+
+
+def test_pole_and_notch_file(tmp_path):
+    band, notch = section(SWEEP)
+    path = tmp_path / "ac.txt"
+    path.write_text("".join(f"{f:.9e} {b:.9e} {f:.9e} {n:.9e}\n" for f, b, n in zip(SWEEP, band, notch)))
+    f0, fn = measure.pole_and_notch(path)
+    assert fn / f0 == pytest.approx(0.4161 / 0.786, rel=2e-4)
+
+
+def test_pole_and_notch_file_garbled(tmp_path):
+    band, notch = section(SWEEP)
+    path = tmp_path / "ac.txt"
+    path.write_text("".join(f"{f:.9e} {b:.9e} {2 * f:.9e} {n:.9e}\n" for f, b, n in zip(SWEEP, band, notch)))
+    with pytest.raises(ValueError, match="frequency columns"):
+        measure.pole_and_notch(path)
+    path.write_text("".join(f"{f:.9e} {b:.9e}\n" for f, b in zip(SWEEP, band)))
+    with pytest.raises(ValueError):
+        measure.pole_and_notch(path)
+    with pytest.raises(FileNotFoundError):
+        measure.pole_and_notch(tmp_path / "missing.txt")
+
+
 # ---- tones -------------------------------------------------------------------
 
 def test_tone_amplitude_end_of_uneven_record():

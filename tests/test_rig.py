@@ -141,7 +141,9 @@ def test_meters_known_tree(tmp_path, monkeypatch):
 
 
 def test_meters_of_the_real_levels(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(".subckt cdi p n z zc vg ib vdd vss\n.ends cdi\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     _, meters = rig.metered_levels()
     paths = [path for _, path, _ in meters]
     assert len(paths) == len(set(paths))
@@ -159,3 +161,49 @@ def test_meters_without_supply_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(rig.BenchError, match="top"):
         rig.metered_levels(str(tmp_path), ["demo"], "top")
+
+
+def test_listed_level_is_metered_as_a_whole(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text(".SUBCKT bq_hpn in out vg b2a b2b b2q b2z c2a c2b vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    includes, meters = rig.metered_levels()
+    assert ".include metered_bq_hpn.spice" not in includes
+    assert ".include metered_bq_lpn.spice" in includes
+    paths = [path for _, path, _ in meters]
+    assert ("i(v.xdut.vm_xs2)", "xdut.xs2", "bq_hpn") in meters
+    assert not [path for path in paths if path.startswith("xdut.xs2.")]
+    assert [path for path in paths if path.startswith("xdut.xs3.")]
+
+
+# ---- levels against the cells under test ------------------------------------------
+
+def test_defined_cells_follow_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "level.spice").write_text(".subckt Bq_Hpn a b\n.ends\n")
+    (tmp_path / "cells.spice").write_text(
+        "* cells\n.subckt cdi p n\n.ends cdi\n.include \"sub/level.spice\"\n.include cells.spice\n")
+    assert rig.defined_cells(str(tmp_path / "cells.spice")) == {"cdi", "bq_hpn"}
+
+
+def test_defined_cells_missing_files_fail(tmp_path):
+    with pytest.raises(rig.BenchError, match="cannot read"):
+        rig.defined_cells(str(tmp_path / "cells.spice"))
+    (tmp_path / "cells.spice").write_text(".include gone.spice\n")
+    with pytest.raises(rig.BenchError, match="gone.spice"):
+        rig.defined_cells(str(tmp_path / "cells.spice"))
+
+
+def test_unlisted_levels(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    netlist.write_text(".subckt ota inp inn o ib en vdd vss\n.ends ota\n")
+    assert rig.unlisted_levels() == rig.LEVELS
+    netlist.write_text(".subckt ota inp inn o ib en vdd vss\n.ends ota\n.subckt bq_hpn in out\n.ends\n")
+    assert rig.unlisted_levels() == [level for level in rig.LEVELS if level != "bq_hpn"]
+
+
+def test_unlisted_levels_need_the_netlist(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(rig.BenchError, match="SIGNOFF_NETLIST"):
+        rig.unlisted_levels()

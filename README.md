@@ -132,6 +132,6 @@ Pass the tests (`signoff run` on each configuration in `signoff/`, then pytest):
 | `benches/` | ngspice decks, command benches, the measurement code and the crossing corners (`crossings.toml`, outside CI) |
 | `rtl/` | the counter and its co-simulation wrapper |
 | `tester/` | the production trim procedure |
-| `signoff/` | configuration, locked limits and the pending list |
+| `signoff/` | configurations of the filter and of the drawn section 2, locked limits and the pending list |
 | `doc/` | design review table, crossing runs, design notes and the results generator |
 | `tests/` | pytest tests, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
