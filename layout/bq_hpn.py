@@ -1,0 +1,443 @@
+# ==============================================================================
+# bq_hpn.py    drawn core of section 2, written with klayout.db
+# ==============================================================================
+import math
+import os
+import re
+import sys
+from collections import defaultdict
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+
+# ---- layers ------------------------------------------------------------------
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
+    "polyres": (66, 13),
+}
+LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+# ---- rules and pitches, nm ------------------------------------------------------
+SD = 340          # source or drain strip between gates
+GAP = 420         # diffusion break
+RING = 410        # tap ring width
+INSET = 400       # ring to diffusion
+PAD = 250         # diffusion to gate contact
+TRACK = 300       # channel track width
+PITCH = 560       # channel track pitch
+SPINE = 400       # vertical trunk width
+SPINE_PITCH = 800
+MARGIN = 300
+
+
+def nm(um):
+    return int(round(um * 200)) * 5
+
+
+# ---- schematic sizes --------------------------------------------------------------
+def evaluate(text, env):
+    text = text.strip().strip("{}")
+    return eval(text, {"max": max, "min": min, "sqrt": math.sqrt}, env)
+
+
+def read_cell(path, name, **overrides):
+    """Devices of one subcircuit: name -> (model, nets, w, l, m)."""
+    lines, body = [], False
+    for raw in open(os.path.join(ROOT, path)):
+        line = raw.split("$")[0].strip()
+        if line.lower().startswith(".subckt") and line.split()[1] == name:
+            body = True
+            words = line.split()
+            env = {}
+            for word in words[2:]:
+                if "=" in word:
+                    key, value = word.split("=")
+                    env[key] = float(value)
+            env.update(overrides)
+            continue
+        if body and line.lower().startswith(".ends"):
+            break
+        if body and line and not line.startswith("*"):
+            lines.append(line)
+    devices = {}
+    for line in lines:
+        if line.startswith(".param"):
+            key, value = line[6:].split("=", 1)
+            env[key.strip()] = evaluate(value, env)
+            continue
+        words = line.split()
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        plain = [w for w in words[1:] if "=" not in w]
+        values = {k: evaluate(v, env) for k, v in params.items() if k in "w l m"}
+        devices[words[0]] = (plain[-1], plain[:-1], values.get("w", 0),
+                             values.get("l", 0), int(round(values.get("m", 1))))
+    return devices
+
+
+# ---- drawing sheet ------------------------------------------------------------------
+class Sheet:
+    def __init__(self):
+        self.regions = defaultdict(db.Region)
+        self.texts = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.regions[layer].insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def centred(self, layer, x, y, half_x, half_y):
+        self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def frame(self, layer, x1, y1, x2, y2, inset):
+        outer = db.Region(db.Box(x1, y1, x2, y2))
+        self.regions[layer].insert(outer - db.Region(db.Box(x1 + inset, y1 + inset, x2 - inset, y2 - inset)))
+
+    def label(self, layer, x, y, text):
+        self.texts.append((layer, x, y, text))
+
+    def cuts(self, layer, x, y1, y2, size, space):
+        """A column of square cuts centred on x inside y1..y2."""
+        count = max(1, (y2 - y1 - size) // (size + space) + 1)
+        start = (y1 + y2 - count * size - (count - 1) * space) // 2
+        start -= start % 5
+        for i in range(count):
+            y = start + i * (size + space)
+            self.box(layer, x - size // 2, y, x + size // 2, y + size)
+        return start, start + count * size + (count - 1) * space
+
+    def via1(self, x, y):
+        self.centred("via1", x, y, 75, 75)
+        self.centred("m1", x, y, 130, 160)
+        self.centred("m2", x, y, 160, 130)
+
+    def via2(self, x, y):
+        self.centred("via2", x, y, 100, 100)
+        self.centred("m2", x, y, 185, 140)
+        self.centred("m3", x, y, 165, 185)
+
+    def via3(self, x, y):
+        self.centred("via3", x, y, 100, 100)
+        self.centred("m3", x, y, 160, 190)
+        self.centred("m4", x, y, 165, 165)
+
+    def place(self, other, dx, dy):
+        for layer, region in other.regions.items():
+            self.regions[layer].insert(region.moved(dx, dy))
+        for layer, x, y, text in other.texts:
+            self.texts.append((layer, x + dx, y + dy, text))
+
+    def write(self, layout, cell):
+        for layer, region in self.regions.items():
+            region = region.merged()
+            if layer in ("npc", "nsdm", "psdm", "lvtn", "nwell"):
+                region = region.sized(200).sized(-200)
+            cell.shapes(layout.layer(*LAYERS[layer])).insert(region)
+        for layer, x, y, text in self.texts:
+            cell.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, x, y))
+
+
+# ---- MOS rows with their tap ring -------------------------------------------------------
+class Row:
+    """One diffusion line in its own tap ring, with a source and drain
+    channel below and a gate channel above."""
+
+    def __init__(self, devices, order, kind, bulk, dummies=True):
+        self.kind, self.bulk = kind, bulk
+        self.fingers = []
+        for name in order:
+            model, nets, w, l, m = devices[name]
+            self.fingers.append((name, nets[0], nets[1], nets[2], nm(w), nm(l)))
+            assert nets[3] == bulk, (name, nets[3], bulk)
+        self.dummies = dummies
+
+    def strips(self):
+        """Strips as (x, net, w), gates as (x, l, net, w), islands as [x1, x2, w]."""
+        strips, gates, islands = [], [], []
+        x, previous, width = 0, None, None
+        fingers = self.fingers
+        if self.dummies:
+            first, last = fingers[0], fingers[-1]
+            fingers = [("dummy", None, None, None, first[4], first[5])] + fingers
+            fingers += [("dummy", None, None, None, last[4], last[5])]
+        for index, (name, drain, gate, source, w, l) in enumerate(fingers):
+            following = fingers[index + 1] if index + 1 < len(fingers) else None
+            if name == "dummy":
+                left = right = gate = previous
+            elif previous in (drain, source) and w == width:
+                left, right = previous, (source if previous == drain else drain)
+            elif following and following[0] != "dummy" and drain in (following[1], following[3]):
+                left, right = source, drain
+            elif following and following[0] != "dummy" and source in (following[1], following[3]):
+                left, right = drain, source
+            else:
+                left, right = source, drain
+            if index == 1 and self.dummies:
+                strips[0] = (strips[0][0], left, w)
+                strips[1] = (strips[1][0], left, w)
+                gates[0] = (gates[0][0], gates[0][1], left, w)
+                previous = left
+            if previous != left or w != width:
+                if previous is not None or strips:
+                    islands[-1][1] = x
+                    x += GAP
+                islands.append([x, None, w])
+                strips.append((x + SD // 2, left, w))
+                x += SD
+            gates.append((x, l, gate, w))
+            x += l
+            strips.append((x + SD // 2, right, w))
+            x += SD
+            previous, width = right, w
+        islands[-1][1] = x
+        return strips, gates, islands
+
+    def draw(self, sheet, x0, y0):
+        strips, gates, islands = self.strips()
+        width = islands[-1][1]
+        tall = max(w for _, _, w in islands)
+        sd_nets = [self.bulk] + [n for _, n, _ in strips]
+        gate_nets = [g for _, _, g, _ in gates]
+        self.sd_nets = list(dict.fromkeys(sd_nets))
+        self.gate_nets = list(dict.fromkeys(gate_nets))
+
+        # vertical plan
+        sd_track = {n: y0 + MARGIN + TRACK // 2 + i * PITCH for i, n in enumerate(self.sd_nets)}
+        ring_y = y0 + MARGIN + len(self.sd_nets) * PITCH + MARGIN
+        inner_y = ring_y + RING
+        diff_y = inner_y + INSET
+        inner_top = diff_y + tall + PAD + 170 + 80 + MARGIN
+        ring_top = inner_top + RING
+        gate_track = {n: ring_top + MARGIN + TRACK // 2 + i * PITCH
+                      for i, n in enumerate(self.gate_nets)}
+        self.top = ring_top + MARGIN + len(self.gate_nets) * PITCH + MARGIN
+        ring_x = x0
+        inner_x = ring_x + RING
+        dev_x = inner_x + INSET
+        inner_right = dev_x + width + INSET
+        self.right = inner_right + RING
+        self.tracks = {}
+        for net, y in sd_track.items():
+            self.tracks.setdefault(net, []).append(y)
+        for net, y in gate_track.items():
+            self.tracks.setdefault(net, []).append(y)
+        uses = defaultdict(list)
+
+        # diffusion
+        for left, right, w in islands:
+            sheet.box("diff", dev_x + left, diff_y, dev_x + right, diff_y + w)
+
+        # source and drain strips
+        for x, net, w in strips:
+            x += dev_x
+            low, high = sheet.cuts("licon", x, diff_y + 80, diff_y + w - 80, 170, 170)
+            sheet.box("li", x - 85, low - 85, x + 85, high + 85)
+            mlow, mhigh = sheet.cuts("mcon", x, low, high, 170, 190)
+            y = sd_track[net]
+            sheet.box("m1", x - 130, y - 160, x + 130, mhigh + 60)
+            sheet.via1(x, y)
+            uses[y].append(x)
+
+        # gates, each with its own contact
+        for x, l, net, w in gates:
+            x += dev_x
+            centre = x + l // 10 * 5
+            contact = diff_y + w + PAD
+            sheet.box("poly", x, diff_y - 130, x + l, contact - 80)
+            sheet.box("poly", min(x, centre - 135), contact - 80, max(x + l, centre + 135), contact + 250)
+            sheet.centred("licon", centre, contact + 85, 85, 85)
+            sheet.box("npc", centre - 185, contact - 100, centre + 185, contact + 270)
+            sheet.box("li", centre - 85, contact - 85, centre + 85, contact + 255)
+            sheet.centred("mcon", centre, contact + 85, 85, 85)
+            y = gate_track[net]
+            sheet.box("m1", centre - 130, contact - 60, centre + 130, y + 160)
+            sheet.via1(centre, y)
+            uses[y].append(centre)
+
+        # tap ring, joined on its left side
+        tap = "tap"
+        for x1, y1, x2, y2 in ((ring_x, ring_y, self.right, inner_y),
+                               (ring_x, inner_top, self.right, ring_top),
+                               (ring_x, ring_y, inner_x, ring_top),
+                               (inner_right, ring_y, self.right, ring_top)):
+            sheet.box(tap, x1, y1, x2, y2)
+            sheet.box("li", x1, y1, x2, y2)
+        for y in range(inner_y + 200, inner_top - 400, 340):
+            sheet.centred("licon", ring_x + RING // 2, y, 85, 85)
+        for x in range(inner_x + 200, inner_right - 400, 340):
+            sheet.centred("licon", x, ring_y + RING // 2, 85, 85)
+            sheet.centred("licon", x, inner_top + RING // 2, 85, 85)
+        low, high = sheet.cuts("mcon", ring_x + RING // 2, inner_y, inner_top, 170, 190)
+        y = sd_track[self.bulk]
+        sheet.box("m1", ring_x + RING // 2 - 130, y - 160, ring_x + RING // 2 + 130, high + 60)
+        sheet.via1(ring_x + RING // 2, y)
+        uses[y].append(ring_x + RING // 2)
+
+        # implants, threshold and well
+        ring_implant, body_implant = ("psdm", "nsdm") if self.kind == "n" else ("nsdm", "psdm")
+        sheet.frame(ring_implant, ring_x - 130, ring_y - 130, self.right + 130, ring_top + 130, RING + 260)
+        sheet.box(body_implant, inner_x + 130, inner_y + 130, inner_right - 130, inner_top - 130)
+        sheet.box("lvtn", inner_x + 130, inner_y + 130, inner_right - 130, inner_top - 130)
+        if self.kind == "p":
+            sheet.box("nwell", ring_x - 200, ring_y - 200, self.right + 200, ring_top + 200)
+        self.uses = uses
+
+
+# ---- MIM capacitor unit ---------------------------------------------------------------
+def mim(sheet, x, y, side):
+    """Unit with its corner at x, y: capm over a met3 plate, met4 on vias."""
+    sheet.box("capm", x, y, x + side, y + side)
+    sheet.box("m3", x - 500, y - 500, x + side + 500, y + side + 500)
+    sheet.box("m4", x + 50, y + 50, x + side - 50, y + side - 50)
+    step = 2000
+    count = max(1, (side - 680) // step + 1)
+    start = (side - (count - 1) * step) // 2
+    for i in range(count):
+        for j in range(count):
+            sheet.centred("via3", x + start + i * step, y + start + j * step, 100, 100)
+
+
+# ---- cell assembly -----------------------------------------------------------------------
+class Cell:
+    """Rows stacked upwards, one met3 trunk a net to their right, and MIM
+    units right of the trunks."""
+
+    def __init__(self, name, devices, ports):
+        self.name, self.devices, self.ports = name, devices, ports
+        self.sheet = Sheet()
+
+    def build(self, rows, caps=(), labels=True):
+        sheet = self.sheet
+        y, right = 0, 0
+        for row in rows:
+            row.draw(sheet, 0, y)
+            y = row.top
+            right = max(right, row.right)
+        height = y
+        placed = defaultdict(int)
+        for row in rows:
+            for finger in row.fingers:
+                placed[finger[0]] += 1
+        for name, (model, nets, w, l, m) in self.devices.items():
+            if "fet" in model:
+                assert placed[name] == m, (name, placed[name], m)
+        tracks = defaultdict(list)
+        for row in rows:
+            for net, ys in row.tracks.items():
+                for t in ys:
+                    tracks[net].append((t, row.uses.get(t, [])))
+        cap_nets = [self.devices[c][1][0] for c in caps]
+        counts = defaultdict(int)
+        for net, items in tracks.items():
+            counts[net] += len(items)
+        trunks = [n for n in tracks if counts[n] > 1 or n in self.ports or n in cap_nets]
+        trunks = [n for n in trunks if n != "vss"] + ["vss"]
+        x_trunk = {n: right + 1000 + i * SPINE_PITCH for i, n in enumerate(trunks)}
+        self.width = right + 1000 + len(trunks) * SPINE_PITCH
+
+        # caps beside the trunks, bottom plates on the vss trunk
+        cap_x = self.width + 1500
+        cap_y = 1000
+        cap_taps = defaultdict(list)
+        for name in caps:
+            model, nets, w, l, m = self.devices[name]
+            side = nm(w)
+            mim(sheet, cap_x, cap_y, side)
+            sheet.box("m3", x_trunk["vss"] - SPINE // 2, cap_y, cap_x, cap_y + 1000)
+            ytap = cap_y + side // 2
+            sheet.box("m4", x_trunk[nets[0]] - 165, ytap - 300, cap_x + 200, ytap + 300)
+            cap_taps[nets[0]].append(ytap)
+            cap_y += side + 3000
+        if caps:
+            self.width = cap_x + side + 1000
+            height = max(height, cap_y)
+        self.height = height
+
+        # channel tracks and trunks
+        for net, items in tracks.items():
+            for t, xs in items:
+                left, end = min(xs) - 250, max(xs) + 250
+                if net in x_trunk:
+                    end = x_trunk[net] + 200
+                    sheet.via2(x_trunk[net], t)
+                sheet.box("m2", left, t - TRACK // 2, end, t + TRACK // 2)
+        for net, x in x_trunk.items():
+            ys = [t for t, _ in tracks.get(net, [])] + cap_taps.get(net, [])
+            for t in cap_taps.get(net, []):
+                sheet.via3(x, t)
+            low, high = min(ys) - 200, max(ys) + 200
+            if net in self.ports:
+                high = height
+            sheet.box("m3", x - SPINE // 2, low, x + SPINE // 2, high)
+            if net in self.ports and labels:
+                sheet.label("m3", x, high - 300, net)
+        self.port_x = {n: x_trunk[n] for n in self.ports}
+        return self
+
+    def write(self, path):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell(self.name)
+        self.sheet.write(layout, top)
+        layout.write(path)
+
+
+# ---- finger orders -----------------------------------------------------------------------
+def mix(**counts):
+    """Interleave the fingers of several devices as evenly as their counts allow."""
+    total = sum(counts.values())
+    placed = defaultdict(int)
+    order = []
+    for step in range(1, total + 1):
+        name = max(counts, key=lambda n: counts[n] * step / total - placed[n])
+        placed[name] += 1
+        order.append(name)
+    return order
+
+
+def stack(*names):
+    return list(names)
+
+
+# ---- OTA ---------------------------------------------------------------------------------
+def ota(units, labels=True):
+    d = read_cell("cells/ota.spice", "ota", units=units)
+    name = "ota%d" % units
+    rows = [
+        Row(d, ["XMei", "XMoff", "XMon"], "n", "vss"),
+        Row(d, mix(XMt1=2, XMb=1, XMt2=2), "n", "vss"),
+        Row(d, ["XM1", "XM2", "XM1"], "n", "vss"),
+        Row(d, ["XM2", "XM1", "XM2"], "n", "vss"),
+        Row(d, ["XMr1", "XMr2", "XMr2", "XMr1"], "n", "vss"),
+        Row(d, ["XMdt"] * 4 + ["XMd"] + ["XMdt"] * 4, "n", "vss"),
+        Row(d, ["XMc1", "XMc2", "XMc2", "XMc1", "XMc1", "XMc2"], "n", "vss"),
+        Row(d, mix(XMn3=7, XMn4=14), "n", "vss"),
+        Row(d, mix(XMn3c=7, XMn4c=14), "n", "vss"),
+        Row(d, ["XMcb", "XMnx1", "XMnx2", "XMnx3", "XMcn", "XMgy1", "XMgy2", "XMgy3", "XMg"], "n", "vss"),
+        Row(d, mix(XMp1=14, XMp2=14, XMq1=2, XMq2=2, XMp3=7, XMp4=14), "p", "vdd"),
+        Row(d, mix(XMp1c=14, XMp2c=14, XMq1c=2, XMq2c=2, XMp3c=7, XMp4c=14), "p", "vdd"),
+        Row(d, ["XMeip", "XMcx1", "XMcx2", "XMcx3", "XMcp", "XMk", "XMkx3", "XMkx2", "XMkx1",
+                "XMgx1", "XMgx2", "XMgx3", "XMgk"], "p", "vdd"),
+    ]
+    return Cell(name, d, ["inp", "inn", "o", "ib", "en", "vdd", "vss"]).build(
+        rows, caps=["XCs1", "XCs2"], labels=labels)
+
+
+def expand(devices, order):
+    """Fingers: each name repeated by its m."""
+    return order
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    for units in (9,):
+        cell = ota(units)
+        cell.write(os.path.join(OUT, cell.name + ".gds"))
+        print(cell.name, cell.width / 1000, cell.height / 1000)
+
+
+if __name__ == "__main__":
+    main()
