@@ -34,6 +34,7 @@ PITCH = 560       # channel track pitch
 SPINE = 400       # vertical trunk width
 SPINE_PITCH = 800
 MARGIN = 300
+WIDEST = 20.0     # um of one finger
 
 
 def nm(um):
@@ -150,7 +151,10 @@ class Row:
         self.fingers = []
         for name in order:
             model, nets, w, l, m = devices[name]
-            self.fingers.append((name, nets[0], nets[1], nets[2], nm(w), nm(l)))
+            # split wide fingers to keep every diffusion within 15 um of the ring
+            parts = math.ceil(w / WIDEST)
+            for part in range(parts):
+                self.fingers.append((name, nets[0], nets[1], nets[2], nm(w / parts), nm(l)))
             assert nets[3] == bulk, (name, nets[3], bulk)
         self.dummies = dummies
 
@@ -294,7 +298,7 @@ def mim(sheet, x, y, side):
     sheet.box("m4", x + 50, y + 50, x + side - 50, y + side - 50)
     step = 2000
     count = max(1, (side - 680) // step + 1)
-    start = (side - (count - 1) * step) // 2
+    start = (side - (count - 1) * step) // 10 * 5
     for i in range(count):
         for j in range(count):
             sheet.centred("via3", x + start + i * step, y + start + j * step, 100, 100)
@@ -320,10 +324,10 @@ class Cell:
         placed = defaultdict(int)
         for row in rows:
             for finger in row.fingers:
-                placed[finger[0]] += 1
+                placed[finger[0]] += finger[4] / nm(self.devices[finger[0]][2])
         for name, (model, nets, w, l, m) in self.devices.items():
             if "fet" in model:
-                assert placed[name] == m, (name, placed[name], m)
+                assert round(placed[name], 2) == m, (name, placed[name], m)
         tracks = defaultdict(list)
         for row in rows:
             for net, ys in row.tracks.items():
@@ -347,7 +351,7 @@ class Cell:
             side = nm(w)
             mim(sheet, cap_x, cap_y, side)
             sheet.box("m3", x_trunk["vss"] - SPINE // 2, cap_y, cap_x, cap_y + 1000)
-            ytap = cap_y + side // 2
+            ytap = cap_y + side // 10 * 5
             sheet.box("m4", x_trunk[nets[0]] - 165, ytap - 300, cap_x + 200, ytap + 300)
             cap_taps[nets[0]].append(ytap)
             cap_y += side + 3000
@@ -433,7 +437,7 @@ def expand(devices, order):
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    for units in (9,):
+    for units in (9, 22, 78):
         cell = ota(units)
         cell.write(os.path.join(OUT, cell.name + ".gds"))
         print(cell.name, cell.width / 1000, cell.height / 1000)
