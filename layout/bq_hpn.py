@@ -35,6 +35,9 @@ SPINE = 400       # vertical trunk width
 SPINE_PITCH = 800
 MARGIN = 300
 WIDEST = 20.0     # um of one finger
+SEGMENT = 20.0    # um of one resistor segment
+HEAD = 2160       # resistor contact head
+RES_PITCH = 750
 
 
 def nm(um):
@@ -142,9 +145,75 @@ class Sheet:
 
 
 # ---- MOS rows with their tap ring -------------------------------------------------------
-class Row:
-    """One diffusion line in its own tap ring, with a source and drain
-    channel below and a gate channel above."""
+class Band:
+    """Devices in their own tap ring, with a channel of met2 tracks below for
+    the terminals that leave downwards and one above for those that leave
+    upwards."""
+
+    kind, inset, fingers = "n", INSET, []
+
+    def draw(self, sheet, x0, y0):
+        width, tall, down, up = self.measure()
+        self.sd_nets = list(dict.fromkeys([self.bulk] + down))
+        self.gate_nets = list(dict.fromkeys(up))
+
+        # vertical plan
+        sd_track = {n: y0 + MARGIN + TRACK // 2 + i * PITCH for i, n in enumerate(self.sd_nets)}
+        ring_y = y0 + MARGIN + len(self.sd_nets) * PITCH + MARGIN
+        inner_y = ring_y + RING
+        base = inner_y + self.inset
+        inner_top = base + tall + self.inset
+        ring_top = inner_top + RING
+        gate_track = {n: ring_top + MARGIN + TRACK // 2 + i * PITCH
+                      for i, n in enumerate(self.gate_nets)}
+        self.top = ring_top + MARGIN + len(self.gate_nets) * PITCH + MARGIN
+        ring_x = x0
+        inner_x = ring_x + RING
+        inner_right = inner_x + self.inset + width + self.inset
+        self.right = inner_right + RING
+        self.tracks = defaultdict(list)
+        for net, y in list(sd_track.items()) + list(gate_track.items()):
+            self.tracks[net].append(y)
+        self.uses = defaultdict(list)
+
+        # terminals leave on met1 to their tracks
+        for x, y, net, down in self.body(sheet, inner_x + self.inset, base):
+            track = sd_track[net] if down else gate_track[net]
+            sheet.box("m1", x - 130, min(y, track - 160), x + 130, max(y, track + 160))
+            sheet.via1(x, track)
+            self.uses[track].append(x)
+
+        # tap ring, joined on its left side
+        for x1, y1, x2, y2 in ((ring_x, ring_y, self.right, inner_y),
+                               (ring_x, inner_top, self.right, ring_top),
+                               (ring_x, ring_y, inner_x, ring_top),
+                               (inner_right, ring_y, self.right, ring_top)):
+            sheet.box("tap", x1, y1, x2, y2)
+            sheet.box("li", x1, y1, x2, y2)
+        for y in range(inner_y + 200, inner_top - 400, 340):
+            sheet.centred("licon", ring_x + RING // 2, y, 85, 85)
+        for x in range(inner_x + 200, inner_right - 400, 340):
+            sheet.centred("licon", x, ring_y + RING // 2, 85, 85)
+            sheet.centred("licon", x, inner_top + RING // 2, 85, 85)
+        low, high = sheet.cuts("mcon", ring_x + RING // 2, inner_y, inner_top, 170, 190)
+        track = sd_track[self.bulk]
+        sheet.box("m1", ring_x + RING // 2 - 130, track - 160, ring_x + RING // 2 + 130, high + 60)
+        sheet.via1(ring_x + RING // 2, track)
+        self.uses[track].append(ring_x + RING // 2)
+
+        # implants, threshold and well
+        ring_implant, body_implant = ("psdm", "nsdm") if self.kind == "n" else ("nsdm", "psdm")
+        sheet.frame(ring_implant, ring_x - 130, ring_y - 130, self.right + 130, ring_top + 130, RING + 260)
+        if self.fingers:
+            sheet.box(body_implant, inner_x + 130, inner_y + 130, inner_right - 130, inner_top - 130)
+            sheet.box("lvtn", inner_x + 130, inner_y + 130, inner_right - 130, inner_top - 130)
+        if self.kind == "p":
+            sheet.box("nwell", ring_x - 200, ring_y - 200, self.right + 200, ring_top + 200)
+
+
+class Row(Band):
+    """MOS fingers on one line, sharing diffusion where nets allow, with
+    shorted dummies at both ends."""
 
     def __init__(self, devices, order, kind, bulk, dummies=True):
         self.kind, self.bulk = kind, bulk
@@ -199,95 +268,92 @@ class Row:
         islands[-1][1] = x
         return strips, gates, islands
 
-    def draw(self, sheet, x0, y0):
-        strips, gates, islands = self.strips()
-        width = islands[-1][1]
-        tall = max(w for _, _, w in islands)
-        sd_nets = [self.bulk] + [n for _, n, _ in strips]
-        gate_nets = [g for _, _, g, _ in gates]
-        self.sd_nets = list(dict.fromkeys(sd_nets))
-        self.gate_nets = list(dict.fromkeys(gate_nets))
+    def measure(self):
+        self.strips_, self.gates_, self.islands_ = self.strips()
+        down = [n for _, n, _ in self.strips_]
+        up = [g for _, _, g, _ in self.gates_]
+        return self.islands_[-1][1], max(w for _, _, w in self.islands_) + PAD + 500, down, up
 
-        # vertical plan
-        sd_track = {n: y0 + MARGIN + TRACK // 2 + i * PITCH for i, n in enumerate(self.sd_nets)}
-        ring_y = y0 + MARGIN + len(self.sd_nets) * PITCH + MARGIN
-        inner_y = ring_y + RING
-        diff_y = inner_y + INSET
-        inner_top = diff_y + tall + PAD + 170 + 80 + MARGIN
-        ring_top = inner_top + RING
-        gate_track = {n: ring_top + MARGIN + TRACK // 2 + i * PITCH
-                      for i, n in enumerate(self.gate_nets)}
-        self.top = ring_top + MARGIN + len(self.gate_nets) * PITCH + MARGIN
-        ring_x = x0
-        inner_x = ring_x + RING
-        dev_x = inner_x + INSET
-        inner_right = dev_x + width + INSET
-        self.right = inner_right + RING
-        self.tracks = {}
-        for net, y in sd_track.items():
-            self.tracks.setdefault(net, []).append(y)
-        for net, y in gate_track.items():
-            self.tracks.setdefault(net, []).append(y)
-        uses = defaultdict(list)
-
-        # diffusion
-        for left, right, w in islands:
-            sheet.box("diff", dev_x + left, diff_y, dev_x + right, diff_y + w)
+    def body(self, sheet, x0, y0):
+        for left, right, w in self.islands_:
+            sheet.box("diff", x0 + left, y0, x0 + right, y0 + w)
 
         # source and drain strips
-        for x, net, w in strips:
-            x += dev_x
-            low, high = sheet.cuts("licon", x, diff_y + 80, diff_y + w - 80, 170, 170)
+        for x, net, w in self.strips_:
+            x += x0
+            low, high = sheet.cuts("licon", x, y0 + 80, y0 + w - 80, 170, 170)
             sheet.box("li", x - 85, low - 85, x + 85, high + 85)
             mlow, mhigh = sheet.cuts("mcon", x, low, high, 170, 190)
-            y = sd_track[net]
-            sheet.box("m1", x - 130, y - 160, x + 130, mhigh + 60)
-            sheet.via1(x, y)
-            uses[y].append(x)
+            sheet.box("m1", x - 130, mlow - 60, x + 130, mhigh + 60)
+            yield x, mlow, net, True
 
         # gates, each with its own contact
-        for x, l, net, w in gates:
-            x += dev_x
+        for x, l, net, w in self.gates_:
+            x += x0
             centre = x + l // 10 * 5
-            contact = diff_y + w + PAD
-            sheet.box("poly", x, diff_y - 130, x + l, contact - 80)
+            contact = y0 + w + PAD
+            sheet.box("poly", x, y0 - 130, x + l, contact - 80)
             sheet.box("poly", min(x, centre - 135), contact - 80, max(x + l, centre + 135), contact + 250)
             sheet.centred("licon", centre, contact + 85, 85, 85)
             sheet.box("npc", centre - 185, contact - 100, centre + 185, contact + 270)
             sheet.box("li", centre - 85, contact - 85, centre + 85, contact + 255)
             sheet.centred("mcon", centre, contact + 85, 85, 85)
-            y = gate_track[net]
-            sheet.box("m1", centre - 130, contact - 60, centre + 130, y + 160)
-            sheet.via1(centre, y)
-            uses[y].append(centre)
+            sheet.box("m1", centre - 130, contact - 60, centre + 130, contact + 230)
+            yield centre, contact + 85, net, False
 
-        # tap ring, joined on its left side
-        tap = "tap"
-        for x1, y1, x2, y2 in ((ring_x, ring_y, self.right, inner_y),
-                               (ring_x, inner_top, self.right, ring_top),
-                               (ring_x, ring_y, inner_x, ring_top),
-                               (inner_right, ring_y, self.right, ring_top)):
-            sheet.box(tap, x1, y1, x2, y2)
-            sheet.box("li", x1, y1, x2, y2)
-        for y in range(inner_y + 200, inner_top - 400, 340):
-            sheet.centred("licon", ring_x + RING // 2, y, 85, 85)
-        for x in range(inner_x + 200, inner_right - 400, 340):
-            sheet.centred("licon", x, ring_y + RING // 2, 85, 85)
-            sheet.centred("licon", x, inner_top + RING // 2, 85, 85)
-        low, high = sheet.cuts("mcon", ring_x + RING // 2, inner_y, inner_top, 170, 190)
-        y = sd_track[self.bulk]
-        sheet.box("m1", ring_x + RING // 2 - 130, y - 160, ring_x + RING // 2 + 130, high + 60)
-        sheet.via1(ring_x + RING // 2, y)
-        uses[y].append(ring_x + RING // 2)
 
-        # implants, threshold and well
-        ring_implant, body_implant = ("psdm", "nsdm") if self.kind == "n" else ("nsdm", "psdm")
-        sheet.frame(ring_implant, ring_x - 130, ring_y - 130, self.right + 130, ring_top + 130, RING + 260)
-        sheet.box(body_implant, inner_x + 130, inner_y + 130, inner_right - 130, inner_top - 130)
-        sheet.box("lvtn", inner_x + 130, inner_y + 130, inner_right - 130, inner_top - 130)
-        if self.kind == "p":
-            sheet.box("nwell", ring_x - 200, ring_y - 200, self.right + 200, ring_top + 200)
-        self.uses = uses
+class Resistors(Band):
+    """High-value poly resistors as vertical segments of at most SEGMENT um,
+    joined in series by li at alternate ends."""
+
+    inset = 800
+
+    def __init__(self, devices, order, bulk="vss"):
+        self.bulk, self.items = bulk, []
+        for name in order:
+            model, nets, w, l, m = devices[name]
+            parts = math.ceil(l / SEGMENT)
+            # Magic counts the marker's 80 nm reach into each head as length
+            self.items.append((name, nets[0], nets[1], nm(w), nm(l / parts) - 160, parts))
+
+    def measure(self):
+        count = sum(item[5] for item in self.items)
+        tall = max(item[4] for item in self.items) + 2 * HEAD
+        down, up = [], []
+        for name, a, b, w, l, parts in self.items:
+            down.append(a)
+            (up if parts % 2 else down).append(b)
+        return count * RES_PITCH - (RES_PITCH - self.items[0][3]), tall, down, up
+
+    def body(self, sheet, x0, y0):
+        x = x0
+        low, high = y0, y0
+        for name, a, b, w, l, parts in self.items:
+            for part in range(parts):
+                bottom, top = y0 + HEAD, y0 + HEAD + l
+                sheet.box("poly", x, y0, x + w, top + HEAD)
+                sheet.box("polyres", x, bottom - 80, x + w, top + 80)
+                for y in (y0, top):
+                    centre = x + w // 10 * 5
+                    sheet.box("licon", centre - 95, y + 80, centre + 95, y + HEAD - 80)
+                    sheet.box("li", x, y, x + w, y + HEAD)
+                # series joins at alternate ends
+                if part + 1 < parts:
+                    y = top if part % 2 == 0 else y0
+                    sheet.box("li", x, y, x + RES_PITCH + w, y + HEAD)
+                ends = [(x, y0, a)] if part == 0 else []
+                if part == parts - 1:
+                    ends.append((x, top if parts % 2 else y0, b))
+                for ex, ey, net in ends:
+                    centre = ex + w // 10 * 5
+                    sheet.cuts("mcon", centre, ey + 80, ey + HEAD - 80, 170, 190)
+                    sheet.box("m1", centre - 130, ey + 20, centre + 130, ey + HEAD - 20)
+                    yield centre, ey + HEAD // 2, net, ey == y0
+                high = max(high, top + HEAD)
+                x += RES_PITCH
+        right = x - RES_PITCH + self.items[-1][3]
+        for layer, grow in (("rpm", 200), ("psdm", 125), ("npc", 95)):
+            sheet.box(layer, x0 - grow, low - grow, right + grow, high + grow)
 
 
 # ---- MIM capacitor unit ---------------------------------------------------------------
@@ -430,9 +496,23 @@ def ota(units, labels=True):
         rows, caps=["XCs1", "XCs2"], labels=labels)
 
 
-def expand(devices, order):
-    """Fingers: each name repeated by its m."""
-    return order
+# ---- conveyor ------------------------------------------------------------------------------
+def conveyor(sink, leg, labels=True):
+    d = read_cell("cells/conveyor.spice", "conveyor", sink=sink, leg=leg)
+    units = leg // 6
+    rows = [
+        Row(d, mix(XMsp=sink, XMkz=leg, XMib=4, XMrn=1, XMvc2=1, XMwn=1), "n", "vss"),
+        Row(d, mix(XMscp=sink, XMkcz=leg, XMrnc=1) + ["XMibc", "XMvcn"], "n", "vss"),
+        Row(d, ["XMkqz"] * leg + ["XMgp"], "n", "vss"),
+        Row(d, ["XMlop", "XMlmp"] + ["XMcsp"] * 6, "n", "vss"),
+        Resistors(d, ["XRsh1", "XRsh2", "XRsn", "XRslmp", "XRslop", "XRscsp", "XRzp", "XRap"]),
+        Row(d, mix(XMtp=sink + leg, XMrp=1), "p", "vdd"),
+        Row(d, mix(XMtcp=sink + leg, XMrpc=1), "p", "vdd"),
+        Row(d, mix(XMpup=3, XMatp=1, XMvnp=1, XMwp=1) + ["XMvcp"] + ["XMdp"] * units, "p", "vdd"),
+        Row(d, ["XMsense_p", "XMref_p"], "p", "tap"),
+    ]
+    return Cell("conveyor%d" % sink, d, ["p", "z", "vg", "ib", "vdd", "vss"]).build(
+        rows, caps=["XCcp", "XCap"], labels=labels)
 
 
 def main():
@@ -441,6 +521,9 @@ def main():
         cell = ota(units)
         cell.write(os.path.join(OUT, cell.name + ".gds"))
         print(cell.name, cell.width / 1000, cell.height / 1000)
+    cell = conveyor(23, 12)
+    cell.write(os.path.join(OUT, cell.name + ".gds"))
+    print(cell.name, cell.width / 1000, cell.height / 1000)
 
 
 if __name__ == "__main__":
