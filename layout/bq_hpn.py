@@ -515,15 +515,42 @@ def conveyor(sink, leg, labels=True):
         rows, caps=["XCcp", "XCap"], labels=labels)
 
 
+# ---- current-differencing input ------------------------------------------------------------
+def cdi(sinkp, sinkn, leg, labels=True):
+    d = read_cell("cells/cdi.spice", "cdi", sinkp=sinkp, sinkn=sinkn, leg=leg)
+    units = leg // 6
+    rows = [
+        Row(d, mix(XMsn=sinkn, XMsp=sinkp, XMib=4, XMrn=1, XMvc2=1, XMwn=1), "n", "vss"),
+        Row(d, mix(XMscn=sinkn, XMscp=sinkp, XMrnc=1) + ["XMibc", "XMvcn"], "n", "vss"),
+        Row(d, ["XMgp", "XMgn"], "n", "vss"),
+        Row(d, ["XMlop", "XMlmp"] + ["XMcsp"] * 6 + ["XMlon", "XMlmn"] + ["XMcsn"] * 6, "n", "vss"),
+        Row(d, mix(XMnmip=units, XMnmop=units) + mix(XMnmin=units, XMnmz=units, XMnmzc=units), "n", "vss"),
+        Row(d, mix(XMncip=units, XMncop=units) + ["XMncqp"] * units
+            + mix(XMncin=units, XMncz=units, XMnczc=units) + ["XMnqz"] * units + ["XMnqzc"] * units, "n", "vss"),
+        Resistors(d, ["XRsh1", "XRsh2", "XRsn", "XRslmp", "XRslop", "XRscsp", "XRzp", "XRap",
+                      "XRslmn", "XRslon", "XRscsn", "XRzn", "XRan"]),
+        Row(d, mix(XMtn=sinkn + leg, XMtp=sinkp + leg, XMrp=1), "p", "vdd"),
+        Row(d, mix(XMtcn=sinkn + leg, XMtcp=sinkp + leg, XMrpc=1), "p", "vdd"),
+        Row(d, mix(XMpup=3, XMpun=3, XMatp=1, XMatn=1, XMvnp=1, XMwp=1) + ["XMvcp"]
+            + mix(XMdp=units, XMdn=units), "p", "vdd"),
+        Row(d, mix(XMpmip=units, XMpmz=units, XMpmzc=units), "p", "vdd"),
+        Row(d, mix(XMpcip=units, XMpcz=units, XMpczc=units) + mix(XMpqz=units, XMpqzc=units), "p", "vdd"),
+        Row(d, ["XMsense_p", "XMref_p"], "p", "tap"),
+        Row(d, ["XMsense_n", "XMref_n"], "p", "tan"),
+    ]
+    return Cell("cdi%d" % sinkn, d, ["p", "n", "z", "zc", "vg", "ib", "vdd", "vss"]).build(
+        rows, caps=["XCcp", "XCap", "XCcn", "XCan"], labels=labels)
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     for units in (9, 22, 78):
         cell = ota(units)
         cell.write(os.path.join(OUT, cell.name + ".gds"))
         print(cell.name, cell.width / 1000, cell.height / 1000)
-    cell = conveyor(23, 12)
-    cell.write(os.path.join(OUT, cell.name + ".gds"))
-    print(cell.name, cell.width / 1000, cell.height / 1000)
+    for cell in (conveyor(23, 12), cdi(9, 23, 12)):
+        cell.write(os.path.join(OUT, cell.name + ".gds"))
+        print(cell.name, cell.width / 1000, cell.height / 1000)
 
 
 if __name__ == "__main__":
