@@ -128,11 +128,11 @@ class Sheet:
         self.centred("m3", x, y, 160, 190)
         self.centred("m4", x, y, 165, 165)
 
-    def place(self, other, dx, dy):
+    def place(self, other, dx, dy, mirror=False):
+        """Copy another sheet, mirrored about y = 0 first if asked."""
+        move = db.Trans(0, mirror, dx, dy)
         for layer, region in other.regions.items():
-            self.regions[layer].insert(region.moved(dx, dy))
-        for layer, x, y, text in other.texts:
-            self.texts.append((layer, x + dx, y + dy, text))
+            self.regions[layer].insert(region.transformed(move))
 
     def write(self, layout, cell):
         for layer, region in self.regions.items():
@@ -542,6 +542,129 @@ def cdi(sinkp, sinkn, leg, labels=True):
         rows, caps=["XCcp", "XCap", "XCcn", "XCan"], labels=labels)
 
 
+# ---- lead resistor and integrating capacitor -----------------------------------------------
+def lead_resistor(sheet, x, y, w, l):
+    """Generic poly resistor, body upwards from y + 1 um; returns its two
+    contact points (bottom, top)."""
+    head = 1000
+    sheet.box("poly", x, y, x + w, y + 2 * head + l)
+    sheet.box("polyres", x, y + head, x + w, y + head + l)
+    points = []
+    for base, tx in ((y + 230, x + 500), (y + head + l + 600, x + w - 500)):
+        for cx in range(x + 300, x + w - 300, 340):
+            sheet.box("licon", cx, base, cx + 170, base + 170)
+        sheet.box("npc", x + 200, base - 100, x + w - 200, base + 270)
+        sheet.box("li", x + 220, base - 80, x + w - 220, base + 250)
+        for cx in range(x + 400, x + w - 500, 360):
+            sheet.box("mcon", cx, base, cx + 170, base + 170)
+        sheet.box("m1", x + 340, base - 60, x + w - 340, base + 230)
+        sheet.via1(tx, base + 85)
+        sheet.via2(tx, base + 85)
+        points.append((tx, base + 85))
+    return points
+
+
+def mim_array(sheet, x, y, side, count, gap):
+    """count x count units sharing one met3 bottom plate and one met4 top plate."""
+    pitch = side + gap
+    for i in range(count):
+        for j in range(count):
+            mim(sheet, x + i * pitch, y + j * pitch, side)
+    span = count * pitch - gap
+    sheet.box("m3", x - 500, y - 500, x + span + 500, y + span + 500)
+    sheet.box("m4", x + 50, y + 50, x + span - 50, y + span - 50)
+    return span + 1000
+
+
+# ---- section 2 ------------------------------------------------------------------------------
+PORTS = ["in", "out", "vg", "b2a", "b2b", "b2q", "b2z", "c2a", "c2b", "vdd", "vss"]
+
+
+def bq_hpn():
+    top = Sheet()
+    d = read_cell("levels/bq_hpn.spice", "bq_hpn")
+    wide = ota(78, labels=False)
+    lower = [(cdi(9, 23, 12, labels=False), "Xc1"), (ota(9, labels=False), "Xg11"), (wide, "Xg12")]
+    upper = [(conveyor(23, 12, labels=False), "Xc2"), (wide, "Xg22"), (ota(22, labels=False), "Xg21")]
+    nets = ["zr2", "z2", "p2", "vss"] + [n for n in PORTS if n != "vss"] + ["n1", "z1", "zr1"]
+
+    # channel between the rows: one met4 track a net
+    channel = max(cell.height for cell, _ in lower) + 2000
+    track = {n: channel + 400 + i * SPINE_PITCH for i, n in enumerate(nets)}
+    base = channel + len(nets) * SPINE_PITCH + 2000
+    reach = defaultdict(list)
+
+    def stubs(row, shift, mirrored):
+        found, x = [], shift
+        for cell, name in row:
+            model, pins, *_ = d[name]
+            for port, net in zip(cell.ports, pins):
+                px = x + cell.port_x[port]
+                end = base if mirrored else cell.height
+                found.append((px, net, end))
+            x += cell.width + 4000
+        return found
+
+    below = stubs(lower, 0, False)
+    shift = 0
+    while any(abs(a - b) < 1000 and n != m for a, n, _ in below for b, m, _ in stubs(upper, shift, True)):
+        shift += 500
+    above = stubs(upper, shift, True)
+
+    # rows of cells, the upper one mirrored so its ports face the channel
+    x = 0
+    for cell, name in lower:
+        top.place(cell.sheet, x, 0)
+        x += cell.width + 4000
+    right = x
+    x = shift
+    for cell, name in upper:
+        top.place(cell.sheet, x, base + cell.height, mirror=True)
+        x += cell.width + 4000
+    right = max(right, x)
+    for px, net, end in below + above:
+        y = track[net]
+        top.box("m3", px - SPINE // 2, min(end, y - 190), px + SPINE // 2, max(end, y + 190))
+        top.via3(px, y)
+        reach[net].append(px)
+
+    # lead resistors and capacitors, C1 above the channel and C2 below
+    r_model, r_nets, r_w, r_l, _ = d["XR1"]
+    side = nm(d["XC1_00"][2])
+    arrays = right + 12000
+    for resistor, array, upwards in (("XR1", "zr1", True), ("XR2", "zr2", False)):
+        z, zr = d[resistor][1]
+        ry = base + 3000 if upwards else channel - 3000 - 2000 - nm(r_l)
+        points = lead_resistor(top, right + 4000, ry, nm(r_w), nm(r_l))
+        for (px, py), net in zip(points, (z, zr) if upwards else (zr, z)):
+            y = track[net]
+            top.box("m3", px - SPINE // 2, min(py, y - 190), px + SPINE // 2, max(py, y + 190))
+            top.via3(px, y)
+            reach[net].append(px)
+        span = 5 * (side + 2000) - 2000 + 1000
+        ay = base + 3000 if upwards else channel - 3000 - span + 500
+        mim_array(top, arrays, ay, side, 5, 2000)
+        # top plate straight onto its outermost track, bottom plate down a met3 stub
+        y = track[array]
+        edge = ay + 500 if upwards else ay + span - 1550
+        top.box("m4", arrays + 2000, min(edge, y - 200), arrays + 6000, max(edge, y + 200))
+        reach[array] += [arrays + 2000, arrays + 6000]
+        stub = arrays - 300
+        top.box("m3", stub - SPINE // 2, min(ay, track["vss"] - 190), stub + SPINE // 2,
+                max(ay + span - 1000, track["vss"] + 190))
+        top.via3(stub, track["vss"])
+        reach["vss"].append(stub)
+
+    for net, xs in reach.items():
+        y = track[net]
+        top.box("m4", min(xs) - 500, y - 200, max(xs) + 500, y + 200)
+        if net in PORTS:
+            top.label("m4", min(xs) - 200, y, net)
+    layout_cell = Cell("bq_hpn", d, PORTS)
+    layout_cell.sheet = top
+    return layout_cell
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     for units in (9, 22, 78):
@@ -551,6 +674,10 @@ def main():
     for cell in (conveyor(23, 12), cdi(9, 23, 12)):
         cell.write(os.path.join(OUT, cell.name + ".gds"))
         print(cell.name, cell.width / 1000, cell.height / 1000)
+    bq_hpn().write(os.path.join(OUT, "bq_hpn.gds"))
+    box = db.Layout()
+    box.read(os.path.join(OUT, "bq_hpn.gds"))
+    print("bq_hpn", box.top_cell().dbbox())
 
 
 if __name__ == "__main__":
