@@ -551,11 +551,11 @@ def lead_resistor(sheet, x, y, w, l):
     sheet.box("polyres", x, y + head, x + w, y + head + l)
     points = []
     for base, tx in ((y + 230, x + 500), (y + head + l + 600, x + w - 500)):
-        for cx in range(x + 300, x + w - 300, 340):
+        for cx in range(x + 300, x + w - 469, 340):
             sheet.box("licon", cx, base, cx + 170, base + 170)
         sheet.box("npc", x + 200, base - 100, x + w - 200, base + 270)
         sheet.box("li", x + 220, base - 80, x + w - 220, base + 250)
-        for cx in range(x + 400, x + w - 500, 360):
+        for cx in range(x + 400, x + w - 569, 360):
             sheet.box("mcon", cx, base, cx + 170, base + 170)
         sheet.box("m1", x + 340, base - 60, x + w - 340, base + 230)
         sheet.via1(tx, base + 85)
