@@ -358,16 +358,16 @@ class Resistors(Band):
 
 # ---- MIM capacitor unit ---------------------------------------------------------------
 def mim(sheet, x, y, side):
-    """Unit with its corner at x, y: capm over a met3 plate, met4 on vias."""
+    """Unit with its corner at x, y: capm over a met3 plate, and one met4
+    strip on a column of vias down its middle. Magic counts met4 over the
+    plate as wiring to the bottom plate, so the strip is kept narrow."""
+    middle = x + side // 10 * 5
     sheet.box("capm", x, y, x + side, y + side)
     sheet.box("m3", x - 500, y - 500, x + side + 500, y + side + 500)
-    sheet.box("m4", x + 50, y + 50, x + side - 50, y + side - 50)
-    step = 2000
-    count = max(1, (side - 680) // step + 1)
-    start = (side - (count - 1) * step) // 10 * 5
-    for i in range(count):
-        for j in range(count):
-            sheet.centred("via3", x + start + i * step, y + start + j * step, 100, 100)
+    sheet.box("m4", middle - 200, y + 50, middle + 200, y + side - 50)
+    for cy in range(y + 600, y + side - 799, 2000):
+        sheet.centred("via3", middle, cy + 100, 100, 100)
+    return middle
 
 
 # ---- cell assembly -----------------------------------------------------------------------
@@ -415,10 +415,10 @@ class Cell:
         for name in caps:
             model, nets, w, l, m = self.devices[name]
             side = nm(w)
-            mim(sheet, cap_x, cap_y, side)
+            middle = mim(sheet, cap_x, cap_y, side)
             sheet.box("m3", x_trunk["vss"] - SPINE // 2, cap_y, cap_x, cap_y + 1000)
             ytap = cap_y + side // 10 * 5
-            sheet.box("m4", x_trunk[nets[0]] - 165, ytap - 300, cap_x + 200, ytap + 300)
+            sheet.box("m4", x_trunk[nets[0]] - 165, ytap - 300, middle, ytap + 300)
             cap_taps[nets[0]].append(ytap)
             cap_y += side + 3000
         if caps:
@@ -572,7 +572,14 @@ def mim_array(sheet, x, y, side, count, gap):
             mim(sheet, x + i * pitch, y + j * pitch, side)
     span = count * pitch - gap
     sheet.box("m3", x - 500, y - 500, x + span + 500, y + span + 500)
-    sheet.box("m4", x + 50, y + 50, x + span - 50, y + span - 50)
+
+    # met4 strips run on through the gaps, joined in the lowest and highest gap
+    middle = side // 10 * 5
+    for i in range(count):
+        sheet.box("m4", x + i * pitch + middle - 200, y + 50, x + i * pitch + middle + 200, y + span - 50)
+    for j in (0, count - 2):
+        low = y + j * pitch + side + 500
+        sheet.box("m4", x + middle - 500, low, x + (count - 1) * pitch + middle + 500, low + 1000)
     return span + 1000
 
 
@@ -647,8 +654,9 @@ def bq_hpn():
         # top plate straight onto its outermost track, bottom plate down a met3 stub
         y = track[array]
         edge = ay + 500 if upwards else ay + span - 1550
-        top.box("m4", arrays + 2000, min(edge, y - 200), arrays + 6000, max(edge, y + 200))
-        reach[array] += [arrays + 2000, arrays + 6000]
+        strip = arrays + side // 10 * 5
+        top.box("m4", strip - 500, min(edge, y - 200), strip + 500, max(edge, y + 200))
+        reach[array] += [strip - 500, strip + 500]
         stub = arrays - 300
         top.box("m3", stub - SPINE // 2, min(ay, track["vss"] - 190), stub + SPINE // 2,
                 max(ay + span - 1000, track["vss"] + 190))
