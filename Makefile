@@ -7,16 +7,19 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: setup python run test pytest signoff cosim plots readme clean
+.PHONY: setup python run test pytest signoff cosim layout plots readme clean
 
 # ---- build -------------------------------------------------------------------
-setup: python cosim
+setup: python cosim layout
 
 python:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 cosim:
 	$(MAKE) -f rtl/cosim.mk cosim
+
+layout:
+	$${PYTHON_EXE:?names the Python with the klayout module} layout/bq_hpn.py
 
 # ---- main job: the filter at tt, no mismatch samples -------------------------------
 run: setup
