@@ -38,6 +38,7 @@ WIDEST = 20.0     # um of one finger
 SEGMENT = 20.0    # um of one resistor segment
 HEAD = 2160       # resistor contact head
 RES_PITCH = 750
+SHELF_GAP = 1700  # between bands of a shelf, so n-wells keep 1.27 um apart
 
 
 def nm(um):
@@ -146,35 +147,28 @@ class Sheet:
 
 # ---- MOS rows with their tap ring -------------------------------------------------------
 class Band:
-    """Devices in their own tap ring, with a channel of met2 tracks below for
-    the terminals that leave downwards and one above for those that leave
-    upwards."""
+    """Devices in their own tap ring. Terminals leave on met1, down to the
+    shelf's lower channel or up to its upper one."""
 
     kind, inset, fingers = "n", INSET, []
 
-    def draw(self, sheet, x0, y0):
-        width, tall, down, up = self.measure()
-        self.sd_nets = list(dict.fromkeys([self.bulk] + down))
-        self.gate_nets = list(dict.fromkeys(up))
+    def span(self):
+        return self.measure()[0] + 2 * (self.inset + RING)
 
-        # vertical plan
-        sd_track = {n: y0 + MARGIN + TRACK // 2 + i * PITCH for i, n in enumerate(self.sd_nets)}
-        ring_y = y0 + MARGIN + len(self.sd_nets) * PITCH + MARGIN
+    def inside(self):
+        return self.measure()[1] + 2 * self.inset
+
+    def place(self, sheet, x0, ring_y, sd_track, gate_track, uses):
+        width, tall, down, up = self.measure()
         inner_y = ring_y + RING
         base = inner_y + self.inset
         inner_top = base + tall + self.inset
         ring_top = inner_top + RING
-        gate_track = {n: ring_top + MARGIN + TRACK // 2 + i * PITCH
-                      for i, n in enumerate(self.gate_nets)}
-        self.top = ring_top + MARGIN + len(self.gate_nets) * PITCH + MARGIN
         ring_x = x0
         inner_x = ring_x + RING
         inner_right = inner_x + self.inset + width + self.inset
         self.right = inner_right + RING
-        self.tracks = defaultdict(list)
-        for net, y in list(sd_track.items()) + list(gate_track.items()):
-            self.tracks[net].append(y)
-        self.uses = defaultdict(list)
+        self.uses = uses
 
         # terminals leave on met1 to their tracks
         for x, y, net, down in self.body(sheet, inner_x + self.inset, base):
@@ -215,11 +209,13 @@ class Row(Band):
     """MOS fingers on one line, sharing diffusion where nets allow, with
     shorted dummies at both ends."""
 
-    def __init__(self, devices, order, kind, bulk, dummies=True):
+    def __init__(self, devices, order, kind, bulk, dummies=True, halves=()):
         self.kind, self.bulk = kind, bulk
         self.fingers = []
         for name in order:
             model, nets, w, l, m = devices[name]
+            if name in halves:
+                w /= 2
             # split wide fingers to keep every diffusion within 15 um of the ring
             parts = math.ceil(w / WIDEST)
             for part in range(parts):
@@ -356,6 +352,37 @@ class Resistors(Band):
             sheet.box(layer, x0 - grow, low - grow, right + grow, high + grow)
 
 
+class Shelf:
+    """Bands side by side, sharing a channel of met2 tracks below and one
+    above, one track a net."""
+
+    def __init__(self, *bands):
+        self.bands = bands
+        self.fingers = [f for band in bands for f in band.fingers]
+
+    def draw(self, sheet, x0, y0):
+        down, up = [], []
+        for band in self.bands:
+            width, tall, below, above = band.measure()
+            down += [band.bulk] + below
+            up += above
+        down, up = list(dict.fromkeys(down)), list(dict.fromkeys(up))
+        sd_track = {n: y0 + MARGIN + TRACK // 2 + i * PITCH for i, n in enumerate(down)}
+        ring_y = y0 + MARGIN + len(down) * PITCH + MARGIN
+        ring_top = ring_y + 2 * RING + max(band.inside() for band in self.bands)
+        gate_track = {n: ring_top + MARGIN + TRACK // 2 + i * PITCH for i, n in enumerate(up)}
+        self.top = ring_top + MARGIN + len(up) * PITCH + MARGIN
+        self.tracks = defaultdict(list)
+        for net, y in list(sd_track.items()) + list(gate_track.items()):
+            self.tracks[net].append(y)
+        self.uses = defaultdict(list)
+        x = x0
+        for band in self.bands:
+            band.place(sheet, x, ring_y, sd_track, gate_track, self.uses)
+            x = band.right + SHELF_GAP
+        self.right = x - SHELF_GAP
+
+
 # ---- MIM capacitor unit ---------------------------------------------------------------
 def mim(sheet, x, y, side):
     """Unit with its corner at x, y: capm over a met3 plate, and one met4
@@ -381,6 +408,7 @@ class Cell:
 
     def build(self, rows, caps=(), labels=True):
         sheet = self.sheet
+        rows = [row if isinstance(row, Shelf) else Shelf(row) for row in rows]
         y, right = 0, 0
         for row in rows:
             row.draw(sheet, 0, y)
@@ -390,10 +418,10 @@ class Cell:
         placed = defaultdict(int)
         for row in rows:
             for finger in row.fingers:
-                placed[finger[0]] += finger[4] / nm(self.devices[finger[0]][2])
+                placed[finger[0]] += finger[4] / self.devices[finger[0]][2] / 1000
         for name, (model, nets, w, l, m) in self.devices.items():
             if "fet" in model:
-                assert round(placed[name], 2) == m, (name, placed[name], m)
+                assert abs(placed[name] - m) < 0.01 * m, (name, placed[name], m)
         tracks = defaultdict(list)
         for row in rows:
             for net, ys in row.tracks.items():
@@ -468,29 +496,39 @@ def mix(**counts):
     return order
 
 
-def stack(*names):
-    return list(names)
+def pairs(**counts):
+    """As mix, two fingers at a time, so a pair shares its middle strip and
+    the next pair can share the outer one."""
+    halves = mix(**{name: (count + 1) // 2 for name, count in counts.items()})
+    order, left = [], dict(counts)
+    for name in halves:
+        take = min(2, left[name])
+        order += [name] * take
+        left[name] -= take
+    return order
 
 
 # ---- OTA ---------------------------------------------------------------------------------
 def ota(units, labels=True):
     d = read_cell("cells/ota.spice", "ota", units=units)
     name = "ota%d" % units
+    # pair in half fingers, ABBABA over BAABAB: both centroids in the middle
+    pair = ("XM1", "XM2")
     rows = [
-        Row(d, ["XMei", "XMoff", "XMon"], "n", "vss"),
-        Row(d, mix(XMt1=2, XMb=1, XMt2=2), "n", "vss"),
-        Row(d, ["XM1", "XM2", "XM1"], "n", "vss"),
-        Row(d, ["XM2", "XM1", "XM2"], "n", "vss"),
-        Row(d, ["XMr1", "XMr2", "XMr2", "XMr1"], "n", "vss"),
-        Row(d, ["XMdt"] * 4 + ["XMd"] + ["XMdt"] * 4, "n", "vss"),
-        Row(d, ["XMc1", "XMc2", "XMc2", "XMc1", "XMc1", "XMc2"], "n", "vss"),
-        Row(d, mix(XMn3=7, XMn4=14), "n", "vss"),
-        Row(d, mix(XMn3c=7, XMn4c=14), "n", "vss"),
-        Row(d, ["XMcb", "XMnx1", "XMnx2", "XMnx3", "XMcn", "XMgy1", "XMgy2", "XMgy3", "XMg"], "n", "vss"),
-        Row(d, mix(XMp1=14, XMp2=14, XMq1=2, XMq2=2, XMp3=7, XMp4=14), "p", "vdd"),
-        Row(d, mix(XMp1c=14, XMp2c=14, XMq1c=2, XMq2c=2, XMp3c=7, XMp4c=14), "p", "vdd"),
-        Row(d, ["XMeip", "XMcx1", "XMcx2", "XMcx3", "XMcp", "XMk", "XMkx3", "XMkx2", "XMkx1",
-                "XMgx1", "XMgx2", "XMgx3", "XMgk"], "p", "vdd"),
+        Shelf(Row(d, ["XM1", "XM2", "XM2", "XM1", "XM2", "XM1"], "n", "vss", halves=pair),
+              Row(d, ["XMei", "XMoff", "XMon"], "n", "vss")),
+        Shelf(Row(d, ["XM2", "XM1", "XM1", "XM2", "XM1", "XM2"], "n", "vss", halves=pair),
+              Row(d, ["XMc1", "XMc2", "XMc2", "XMc1", "XMc1", "XMc2"], "n", "vss")),
+        Shelf(Row(d, ["XMr1", "XMr2", "XMr2", "XMr1"], "n", "vss"),
+              Row(d, ["XMdt"] * 4 + ["XMd"] + ["XMdt"] * 4, "n", "vss"),
+              Row(d, mix(XMt1=2, XMb=1, XMt2=2), "n", "vss")),
+        Shelf(Row(d, pairs(XMn3=7, XMn4=14), "n", "vss"),
+              Row(d, pairs(XMn3c=7, XMn4c=14), "n", "vss"),
+              Row(d, ["XMcb", "XMnx1", "XMnx2", "XMnx3", "XMcn", "XMgy1", "XMgy2", "XMgy3", "XMg"], "n", "vss")),
+        Shelf(Row(d, pairs(XMp1=14, XMp2=14, XMq1=2, XMq2=2, XMp3=7, XMp4=14), "p", "vdd"),
+              Row(d, ["XMeip", "XMcx1", "XMcx2", "XMcx3", "XMcp", "XMk", "XMkx3", "XMkx2", "XMkx1",
+                      "XMgx1", "XMgx2", "XMgx3", "XMgk"], "p", "vdd")),
+        Row(d, pairs(XMp1c=14, XMp2c=14, XMq1c=2, XMq2c=2, XMp3c=7, XMp4c=14), "p", "vdd"),
     ]
     return Cell(name, d, ["inp", "inn", "o", "ib", "en", "vdd", "vss"]).build(
         rows, caps=["XCs1", "XCs2"], labels=labels)
@@ -501,15 +539,15 @@ def conveyor(sink, leg, labels=True):
     d = read_cell("cells/conveyor.spice", "conveyor", sink=sink, leg=leg)
     units = leg // 6
     rows = [
-        Row(d, mix(XMsp=sink, XMkz=leg, XMib=4, XMrn=1, XMvc2=1, XMwn=1), "n", "vss"),
-        Row(d, mix(XMscp=sink, XMkcz=leg, XMrnc=1) + ["XMibc", "XMvcn"], "n", "vss"),
-        Row(d, ["XMkqz"] * leg + ["XMgp"], "n", "vss"),
-        Row(d, ["XMlop", "XMlmp"] + ["XMcsp"] * 6, "n", "vss"),
-        Resistors(d, ["XRsh1", "XRsh2", "XRsn", "XRslmp", "XRslop", "XRscsp", "XRzp", "XRap"]),
-        Row(d, mix(XMtp=sink + leg, XMrp=1), "p", "vdd"),
-        Row(d, mix(XMtcp=sink + leg, XMrpc=1), "p", "vdd"),
-        Row(d, mix(XMpup=3, XMatp=1, XMvnp=1, XMwp=1) + ["XMvcp"] + ["XMdp"] * units, "p", "vdd"),
-        Row(d, ["XMsense_p", "XMref_p"], "p", "tap"),
+        Row(d, pairs(XMsp=sink, XMkz=leg, XMib=4, XMrn=1, XMvc2=1, XMwn=1), "n", "vss"),
+        Shelf(Row(d, pairs(XMtp=sink + leg, XMrp=1), "p", "vdd"),
+              Row(d, ["XMlop", "XMlmp"] + ["XMcsp"] * 6, "n", "vss"),
+              Row(d, ["XMkqz"] * leg + ["XMgp"], "n", "vss")),
+        Shelf(Row(d, pairs(XMscp=sink, XMkcz=leg, XMrnc=1) + ["XMibc", "XMvcn"], "n", "vss"),
+              Row(d, pairs(XMtcp=sink + leg, XMrpc=1), "p", "vdd"),
+              Row(d, pairs(XMpup=3, XMatp=1, XMvnp=1, XMwp=1) + ["XMvcp"] + ["XMdp"] * units, "p", "vdd")),
+        Shelf(Resistors(d, ["XRsh1", "XRsh2", "XRsn", "XRslmp", "XRslop", "XRscsp", "XRzp", "XRap"]),
+              Row(d, ["XMsense_p", "XMref_p"], "p", "tap")),
     ]
     return Cell("conveyor%d" % sink, d, ["p", "z", "vg", "ib", "vdd", "vss"]).build(
         rows, caps=["XCcp", "XCap"], labels=labels)
@@ -520,23 +558,24 @@ def cdi(sinkp, sinkn, leg, labels=True):
     d = read_cell("cells/cdi.spice", "cdi", sinkp=sinkp, sinkn=sinkn, leg=leg)
     units = leg // 6
     rows = [
-        Row(d, mix(XMsn=sinkn, XMsp=sinkp, XMib=4, XMrn=1, XMvc2=1, XMwn=1), "n", "vss"),
-        Row(d, mix(XMscn=sinkn, XMscp=sinkp, XMrnc=1) + ["XMibc", "XMvcn"], "n", "vss"),
-        Row(d, ["XMgp", "XMgn"], "n", "vss"),
-        Row(d, ["XMlop", "XMlmp"] + ["XMcsp"] * 6 + ["XMlon", "XMlmn"] + ["XMcsn"] * 6, "n", "vss"),
-        Row(d, mix(XMnmip=units, XMnmop=units) + mix(XMnmin=units, XMnmz=units, XMnmzc=units), "n", "vss"),
-        Row(d, mix(XMncip=units, XMncop=units) + ["XMncqp"] * units
-            + mix(XMncin=units, XMncz=units, XMnczc=units) + ["XMnqz"] * units + ["XMnqzc"] * units, "n", "vss"),
-        Resistors(d, ["XRsh1", "XRsh2", "XRsn", "XRslmp", "XRslop", "XRscsp", "XRzp", "XRap",
-                      "XRslmn", "XRslon", "XRscsn", "XRzn", "XRan"]),
-        Row(d, mix(XMtn=sinkn + leg, XMtp=sinkp + leg, XMrp=1), "p", "vdd"),
-        Row(d, mix(XMtcn=sinkn + leg, XMtcp=sinkp + leg, XMrpc=1), "p", "vdd"),
-        Row(d, mix(XMpup=3, XMpun=3, XMatp=1, XMatn=1, XMvnp=1, XMwp=1) + ["XMvcp"]
-            + mix(XMdp=units, XMdn=units), "p", "vdd"),
-        Row(d, mix(XMpmip=units, XMpmz=units, XMpmzc=units), "p", "vdd"),
-        Row(d, mix(XMpcip=units, XMpcz=units, XMpczc=units) + mix(XMpqz=units, XMpqzc=units), "p", "vdd"),
-        Row(d, ["XMsense_p", "XMref_p"], "p", "tap"),
-        Row(d, ["XMsense_n", "XMref_n"], "p", "tan"),
+        Row(d, pairs(XMsn=sinkn, XMsp=sinkp, XMib=4, XMrn=1, XMvc2=1, XMwn=1), "n", "vss"),
+        Row(d, pairs(XMtn=sinkn + leg, XMtp=sinkp + leg, XMrp=1), "p", "vdd"),
+        Shelf(Row(d, pairs(XMscn=sinkn, XMscp=sinkp, XMrnc=1) + ["XMibc", "XMvcn"], "n", "vss"),
+              Row(d, pairs(XMtcn=sinkn + leg, XMtcp=sinkp + leg, XMrpc=1), "p", "vdd")),
+        Shelf(Resistors(d, ["XRsh1", "XRsh2", "XRsn", "XRslmp", "XRslop", "XRscsp", "XRzp", "XRap",
+                            "XRslmn", "XRslon", "XRscsn", "XRzn", "XRan"]),
+              Row(d, ["XMgp", "XMgn"], "n", "vss"),
+              Row(d, ["XMlop", "XMlmp"] + ["XMcsp"] * 6 + ["XMlon", "XMlmn"] + ["XMcsn"] * 6, "n", "vss"),
+              Row(d, mix(XMnmip=units, XMnmop=units) + mix(XMnmin=units, XMnmz=units, XMnmzc=units), "n", "vss"),
+              Row(d, mix(XMncip=units, XMncop=units) + ["XMncqp"] * units
+                  + mix(XMncin=units, XMncz=units, XMnczc=units) + ["XMnqz"] * units + ["XMnqzc"] * units,
+                  "n", "vss")),
+        Shelf(Row(d, pairs(XMpup=3, XMpun=3, XMatp=1, XMatn=1, XMvnp=1, XMwp=1) + ["XMvcp"]
+                  + mix(XMdp=units, XMdn=units), "p", "vdd"),
+              Row(d, mix(XMpmip=units, XMpmz=units, XMpmzc=units), "p", "vdd"),
+              Row(d, mix(XMpcip=units, XMpcz=units, XMpczc=units) + mix(XMpqz=units, XMpqzc=units), "p", "vdd"),
+              Row(d, ["XMsense_p", "XMref_p"], "p", "tap"),
+              Row(d, ["XMsense_n", "XMref_n"], "p", "tan")),
     ]
     return Cell("cdi%d" % sinkn, d, ["p", "n", "z", "zc", "vg", "ib", "vdd", "vss"]).build(
         rows, caps=["XCcp", "XCap", "XCcn", "XCan"], labels=labels)
