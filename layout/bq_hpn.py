@@ -3,8 +3,6 @@
 # ==============================================================================
 import math
 import os
-import re
-import sys
 from collections import defaultdict
 
 import klayout.db as db
@@ -79,7 +77,7 @@ def read_cell(path, name, **overrides):
         words = line.split()
         params = dict(w.split("=", 1) for w in words if "=" in w)
         plain = [w for w in words[1:] if "=" not in w]
-        values = {k: evaluate(v, env) for k, v in params.items() if k in "w l m"}
+        values = {k: evaluate(v, env) for k, v in params.items() if k in ("w", "l", "m")}
         devices[words[0]] = (plain[-1], plain[:-1], values.get("w", 0),
                              values.get("l", 0), int(round(values.get("m", 1))))
     return devices
@@ -151,9 +149,6 @@ class Band:
     shelf's lower channel or up to its upper one."""
 
     kind, inset, fingers = "n", INSET, []
-
-    def span(self):
-        return self.measure()[0] + 2 * (self.inset + RING)
 
     def inside(self):
         return self.measure()[1] + 2 * self.inset
@@ -399,7 +394,7 @@ def mim(sheet, x, y, side):
 
 # ---- cell assembly -----------------------------------------------------------------------
 class Cell:
-    """Rows stacked upwards, one met3 trunk a net to their right, and MIM
+    """Shelves stacked upwards, one met3 trunk a net to their right, and MIM
     units right of the trunks."""
 
     def __init__(self, name, devices, ports):
@@ -484,8 +479,8 @@ class Cell:
 
 
 # ---- finger orders -----------------------------------------------------------------------
-def mix(**counts):
-    """Interleave the fingers of several devices as evenly as their counts allow."""
+def spread(counts):
+    """Fingers of several devices, each as evenly spread as its count allows."""
     total = sum(counts.values())
     placed = defaultdict(int)
     order = []
@@ -496,16 +491,22 @@ def mix(**counts):
     return order
 
 
+def mix(**counts):
+    """Interdigitated and mirrored about the middle, so every device has its
+    centroid there; odd fingers go to the middle."""
+    half = spread({name: count // 2 for name, count in counts.items()})
+    middle = [name for name, count in counts.items() if count % 2]
+    return half + middle + half[::-1]
+
+
 def pairs(**counts):
     """As mix, two fingers at a time, so a pair shares its middle strip and
     the next pair can share the outer one."""
-    halves = mix(**{name: (count + 1) // 2 for name, count in counts.items()})
-    order, left = [], dict(counts)
-    for name in halves:
-        take = min(2, left[name])
-        order += [name] * take
-        left[name] -= take
-    return order
+    units = mix(**{name: count // 2 for name, count in counts.items()})
+    order = [name for unit in units for name in (unit, unit)]
+    middle = len(order) // 2
+    singles = [name for name, count in counts.items() if count % 2]
+    return order[:middle] + singles + order[middle:]
 
 
 # ---- OTA ---------------------------------------------------------------------------------
@@ -714,17 +715,18 @@ def bq_hpn():
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    for units in (9, 22, 78):
-        cell = ota(units)
+
+    # each cell alone, labelled, for its own checks
+    for cell in (ota(9), ota(22), ota(78), conveyor(23, 12), cdi(9, 23, 12)):
         cell.write(os.path.join(OUT, cell.name + ".gds"))
-        print(cell.name, cell.width / 1000, cell.height / 1000)
-    for cell in (conveyor(23, 12), cdi(9, 23, 12)):
-        cell.write(os.path.join(OUT, cell.name + ".gds"))
-        print(cell.name, cell.width / 1000, cell.height / 1000)
-    bq_hpn().write(os.path.join(OUT, "bq_hpn.gds"))
-    box = db.Layout()
-    box.read(os.path.join(OUT, "bq_hpn.gds"))
-    print("bq_hpn", box.top_cell().dbbox())
+        print("%-11s %8.2f x %6.2f um" % (cell.name, cell.width / 1000, cell.height / 1000))
+
+    path = os.path.join(OUT, "bq_hpn.gds")
+    bq_hpn().write(path)
+    check = db.Layout()
+    check.read(path)
+    box = check.top_cell().dbbox()
+    print("%-11s %8.2f x %6.2f um" % ("bq_hpn", box.width(), box.height()))
 
 
 if __name__ == "__main__":
