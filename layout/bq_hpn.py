@@ -50,7 +50,7 @@ def evaluate(text, env):
 
 
 def read_cell(path, name, **overrides):
-    """Devices of one subcircuit: name -> (model, nets, w, l, m)."""
+    """Devices of one subcircuit: name -> (model, nets, w, l, m, parameters)."""
     lines, body = [], False
     for raw in open(os.path.join(ROOT, path)):
         line = raw.split("$")[0].strip()
@@ -77,9 +77,9 @@ def read_cell(path, name, **overrides):
         words = line.split()
         params = dict(w.split("=", 1) for w in words if "=" in w)
         plain = [w for w in words[1:] if "=" not in w]
-        values = {k: evaluate(v, env) for k, v in params.items() if k in ("w", "l", "m")}
+        values = {k: evaluate(v, env) for k, v in params.items()}
         devices[words[0]] = (plain[-1], plain[:-1], values.get("w", 0),
-                             values.get("l", 0), int(round(values.get("m", 1))))
+                             values.get("l", 0), int(round(values.get("m", 1))), values)
     return devices
 
 
@@ -208,7 +208,7 @@ class Row(Band):
         self.kind, self.bulk = kind, bulk
         self.fingers = []
         for name in order:
-            model, nets, w, l, m = devices[name]
+            model, nets, w, l, m, _ = devices[name]
             if name in halves:
                 w /= 2
             # split wide fingers to keep every diffusion within 15 um of the ring
@@ -302,7 +302,7 @@ class Resistors(Band):
     def __init__(self, devices, order, bulk="vss"):
         self.bulk, self.items = bulk, []
         for name in order:
-            model, nets, w, l, m = devices[name]
+            model, nets, w, l, m, _ = devices[name]
             parts = math.ceil(l / SEGMENT)
             # Magic counts the marker's 80 nm reach into each head as length
             self.items.append((name, nets[0], nets[1], nm(w), nm(l / parts) - 160, parts))
@@ -414,7 +414,7 @@ class Cell:
         for row in rows:
             for finger in row.fingers:
                 placed[finger[0]] += finger[4] / self.devices[finger[0]][2] / 1000
-        for name, (model, nets, w, l, m) in self.devices.items():
+        for name, (model, nets, w, l, m, _) in self.devices.items():
             if "fet" in model:
                 assert abs(placed[name] - m) < 0.01 * m, (name, placed[name], m)
         tracks = defaultdict(list)
@@ -436,7 +436,7 @@ class Cell:
         cap_y = 1000
         cap_taps = defaultdict(list)
         for name in caps:
-            model, nets, w, l, m = self.devices[name]
+            model, nets, w, l, m, _ = self.devices[name]
             side = nm(w)
             middle = mim(sheet, cap_x, cap_y, side)
             sheet.box("m3", x_trunk["vss"] - SPINE // 2, cap_y, cap_x, cap_y + 1000)
@@ -627,12 +627,32 @@ def mim_array(sheet, x, y, side, count, gap):
 PORTS = ["in", "out", "vg", "b2a", "b2b", "b2q", "b2z", "c2a", "c2b", "vdd", "vss"]
 
 
+def sizes(instance):
+    model, nets, w, l, m, given = instance
+    return (model,) + tuple(sorted((key, int(value)) for key, value in given.items()))
+
+
+def draw(instance, labels=True):
+    model, nets, w, l, m, given = instance
+    cell = {"ota": ota, "cdi": cdi, "conveyor": conveyor}[model]
+    return cell(**{key: int(value) for key, value in given.items()}, labels=labels)
+
+
 def bq_hpn():
     top = Sheet()
     d = read_cell("levels/bq_hpn.spice", "bq_hpn")
-    wide = ota(78, labels=False)
-    lower = [(cdi(9, 23, 12, labels=False), "Xc1"), (ota(9, labels=False), "Xg11"), (wide, "Xg12")]
-    upper = [(conveyor(23, 12, labels=False), "Xc2"), (wide, "Xg22"), (ota(22, labels=False), "Xg21")]
+
+    # each cell drawn at the sizes its instance gives, once for each size
+    drawn = {}
+
+    def cell(name):
+        key = sizes(d[name])
+        if key not in drawn:
+            drawn[key] = draw(d[name], labels=False)
+        return drawn[key], name
+
+    lower = [cell("Xc1"), cell("Xg11"), cell("Xg12")]
+    upper = [cell("Xc2"), cell("Xg22"), cell("Xg21")]
     nets = ["zr2", "z2", "p2", "vss"] + [n for n in PORTS if n != "vss"] + ["n1", "z1", "zr1"]
 
     # channel between the rows: one met4 track a net
@@ -644,7 +664,7 @@ def bq_hpn():
     def stubs(row, shift, mirrored):
         found, x = [], shift
         for cell, name in row:
-            model, pins, *_ = d[name]
+            pins = d[name][1]
             for port, net in zip(cell.ports, pins):
                 px = x + cell.port_x[port]
                 end = base if mirrored else cell.height
@@ -676,11 +696,13 @@ def bq_hpn():
         reach[net].append(px)
 
     # lead resistors and capacitors, C1 above the channel and C2 below
-    r_model, r_nets, r_w, r_l, _ = d["XR1"]
-    side = nm(d["XC1_00"][2])
     arrays = right + 12000
-    for resistor, array, upwards in (("XR1", "zr1", True), ("XR2", "zr2", False)):
-        z, zr = d[resistor][1]
+    for resistor, prefix, upwards in (("XR1", "XC1_", True), ("XR2", "XC2_", False)):
+        model, (z, zr), r_w, r_l, *_ = d[resistor]
+        units = sorted(name for name in d if name.startswith(prefix))
+        count = math.isqrt(len(units))
+        assert count * count == len(units) and d[units[0]][1] == [zr, "vss"], prefix
+        side = nm(d[units[0]][2])
         ry = base + 3000 if upwards else channel - 3000 - 2000 - nm(r_l)
         points = lead_resistor(top, right + 4000, ry, nm(r_w), nm(r_l))
         for (px, py), net in zip(points, (z, zr) if upwards else (zr, z)):
@@ -688,15 +710,15 @@ def bq_hpn():
             top.box("m3", px - SPINE // 2, min(py, y - 190), px + SPINE // 2, max(py, y + 190))
             top.via3(px, y)
             reach[net].append(px)
-        span = 5 * (side + 2000) - 2000 + 1000
+        span = count * (side + 2000) - 2000 + 1000
         ay = base + 3000 if upwards else channel - 3000 - span + 500
-        mim_array(top, arrays, ay, side, 5, 2000)
+        mim_array(top, arrays, ay, side, count, 2000)
         # top plate straight onto its outermost track, bottom plate down a met3 stub
-        y = track[array]
+        y = track[zr]
         edge = ay + 500 if upwards else ay + span - 1550
         strip = arrays + side // 10 * 5
         top.box("m4", strip - 500, min(edge, y - 200), strip + 500, max(edge, y + 200))
-        reach[array] += [strip - 500, strip + 500]
+        reach[zr] += [strip - 500, strip + 500]
         stub = arrays - 300
         top.box("m3", stub - SPINE // 2, min(ay, track["vss"] - 190), stub + SPINE // 2,
                 max(ay + span - 1000, track["vss"] + 190))
@@ -717,7 +739,10 @@ def main():
     os.makedirs(OUT, exist_ok=True)
 
     # each cell alone, labelled, for its own checks
-    for cell in (ota(9), ota(22), ota(78), conveyor(23, 12), cdi(9, 23, 12)):
+    d = read_cell("levels/bq_hpn.spice", "bq_hpn")
+    cells = {sizes(item): item for item in d.values() if item[0] in ("ota", "cdi", "conveyor")}
+    for item in cells.values():
+        cell = draw(item)
         cell.write(os.path.join(OUT, cell.name + ".gds"))
         print("%-11s %8.2f x %6.2f um" % (cell.name, cell.width / 1000, cell.height / 1000))
 
