@@ -583,44 +583,80 @@ def cdi(sinkp, sinkn, leg, labels=True):
 
 
 # ---- lead resistor and integrating capacitor -----------------------------------------------
+def stack(sheet, x1, x2, y):
+    """Via rows from met1 up to met4 across x1..x2, centred on y."""
+    for layer, size, pitch, low, high in (("via1", 150, 320, "m1", "m2"), ("via2", 200, 400, "m2", "m3"),
+                                          ("via3", 200, 400, "m3", "m4")):
+        for x in range(x1 + 200, x2 - 200 - size + 1, pitch):
+            sheet.box(layer, x, y - size // 2, x + size, y + size // 2)
+        for metal in (low, high):
+            sheet.box(metal, x1, y - 300, x2, y + 300)
+
+
 def lead_resistor(sheet, x, y, w, l):
-    """Generic poly resistor, body upwards from y + 1 um; returns its two
-    contact points (bottom, top)."""
+    """Generic poly resistor, body upwards from y + 1 um, met4 on both heads;
+    returns the centres of the bottom and top heads."""
     head = 1000
     sheet.box("poly", x, y, x + w, y + 2 * head + l)
     sheet.box("polyres", x, y + head, x + w, y + head + l)
-    points = []
-    for base, tx in ((y + 230, x + 500), (y + head + l + 600, x + w - 500)):
-        for cx in range(x + 300, x + w - 469, 340):
-            sheet.box("licon", cx, base, cx + 170, base + 170)
-        sheet.box("npc", x + 200, base - 100, x + w - 200, base + 270)
-        sheet.box("li", x + 220, base - 80, x + w - 220, base + 250)
+    centres = []
+    for low in (y + head - 840, y + head + l + 150):
+        # two rows of contacts, the nearer 150 nm from the body
+        rows = (low, low + 340) if low > y + head else (low + 170, low + 510)
+        for row in rows:
+            for cx in range(x + 300, x + w - 469, 340):
+                sheet.box("licon", cx, row, cx + 170, row + 170)
+        sheet.box("npc", x + 200, rows[0] - 100, x + w - 200, rows[1] + 270)
+        sheet.box("li", x + 220, rows[0] - 80, x + w - 220, rows[1] + 250)
+        middle = (rows[0] + rows[1] + 170) // 10 * 5
         for cx in range(x + 400, x + w - 569, 360):
-            sheet.box("mcon", cx, base, cx + 170, base + 170)
-        sheet.box("m1", x + 340, base - 60, x + w - 340, base + 230)
-        sheet.via1(tx, base + 85)
-        sheet.via2(tx, base + 85)
-        points.append((tx, base + 85))
-    return points
+            sheet.centred("mcon", cx + 85, middle, 85, 85)
+        stack(sheet, x + 250, x + w - 250, middle)
+        centres.append(middle)
+    return centres
 
 
 def mim_array(sheet, x, y, side, count, gap):
-    """count x count units sharing one met3 bottom plate and one met4 top plate."""
+    """count x count units on one met3 bottom plate. Their met4 strips are
+    joined in every gap and by a bar along the top edge, which is the feed."""
     pitch = side + gap
     for i in range(count):
         for j in range(count):
             mim(sheet, x + i * pitch, y + j * pitch, side)
     span = count * pitch - gap
     sheet.box("m3", x - 500, y - 500, x + span + 500, y + span + 500)
-
-    # met4 strips run on through the gaps, joined in the lowest and highest gap
     middle = side // 10 * 5
     for i in range(count):
-        sheet.box("m4", x + i * pitch + middle - 200, y + 50, x + i * pitch + middle + 200, y + span - 50)
-    for j in (0, count - 2):
+        sheet.box("m4", x + i * pitch + middle - 500, y + 50, x + i * pitch + middle + 500, y + span + 3000)
+    for j in range(count - 1):
         low = y + j * pitch + side + 500
         sheet.box("m4", x + middle - 500, low, x + (count - 1) * pitch + middle + 500, low + 1000)
-    return span + 1000
+    sheet.box("m4", x + middle - 500, y + span + 500, x + (count - 1) * pitch + middle + 500, y + span + 3000)
+    return span
+
+
+class Integrator:
+    """Lead resistor over the middle of its capacitor array. The resistor's
+    top head, at the top edge, takes the z track; a met3 tongue of the
+    bottom plate, at the right, takes the vss track."""
+
+    def __init__(self, d, resistor, prefix):
+        model, (self.z, zr), w, l, *_ = d[resistor]
+        units = sorted(name for name in d if name.startswith(prefix))
+        count = math.isqrt(len(units))
+        assert count * count == len(units) and d[units[0]][1] == [zr, "vss"], prefix
+        self.sheet = Sheet()
+        span = mim_array(self.sheet, 1000, 1000, nm(d[units[0]][2]), count, 2000)
+        rw, rl = nm(w), nm(l)
+        side = nm(d[units[0]][2])
+        left = 1000 + count // 2 * (side + 2000) + side // 10 * 5 - rw // 10 * 5
+        self.resistor = (left, left + rw)
+        bottom, top = lead_resistor(self.sheet, left, 1000 + span + 2300, rw, rl)
+        self.sheet.box("m4", left + 250, bottom, left + rw - 250, 1000 + span + 3000)
+        self.height = top + 300
+        self.tongue = (1000 + span - 9500, 1000 + span + 500)
+        self.sheet.box("m3", self.tongue[0], 1000 + span, self.tongue[1], self.height)
+        self.width = 1000 + span + 1500
 
 
 # ---- section 2 ------------------------------------------------------------------------------
@@ -651,83 +687,73 @@ def bq_hpn():
             drawn[key] = draw(d[name], labels=False)
         return drawn[key], name
 
-    lower = [cell("Xc1"), cell("Xg11"), cell("Xg12")]
-    upper = [cell("Xc2"), cell("Xg22"), cell("Xg21")]
-    nets = ["zr2", "z2", "p2", "vss"] + [n for n in PORTS if n != "vss"] + ["n1", "z1", "zr1"]
+    # each capacitor sits between the two OTAs that sense its z node
+    lower = [cell("Xc1"), cell("Xg11"), (Integrator(d, "XR1", "XC1_"), None), cell("Xg12")]
+    upper = [cell("Xc2"), cell("Xg22"), (Integrator(d, "XR2", "XC2_"), None), cell("Xg21")]
 
-    # channel between the rows: one met4 track a net
-    channel = max(cell.height for cell, _ in lower) + 2000
-    track = {n: channel + 400 + i * SPINE_PITCH for i, n in enumerate(nets)}
-    base = channel + len(nets) * SPINE_PITCH + 2000
+    # channel between the rows, one met4 track a net; the z tracks and
+    # supplies carry the capacitor current and are wide
+    widths = {"z1": 6000, "z2": 6000, "vss": 5000, "vdd": 5000}
+    nets = ["z1", "n1", "in", "out", "vg", "b2a", "b2b", "b2q", "b2z", "c2a", "c2b", "vss", "vdd", "p2", "z2"]
+    y = max(item.height for item, _ in lower) + 2000
+    track = {}
+    for net in nets:
+        track[net] = y + widths.get(net, 400) // 2
+        y += widths.get(net, 400) + 500
+    base = y + 1500
     reach = defaultdict(list)
 
-    def stubs(row, shift, mirrored):
-        found, x = [], shift
-        for cell, name in row:
-            pins = d[name][1]
-            for port, net in zip(cell.ports, pins):
-                px = x + cell.port_x[port]
-                end = base if mirrored else cell.height
-                found.append((px, net, end))
-            x += cell.width + 4000
-        return found
+    def ends(row, shift, mirrored):
+        """Vertical met3 pieces that leave the row: (x1, x2, net, y), and the
+        place of each item."""
+        found, places, x = [], [], shift
+        for item, name in row:
+            places.append(x)
+            end = base if mirrored else item.height
+            if name:
+                for port, net in zip(item.ports, d[name][1]):
+                    px = x + item.port_x[port]
+                    found.append((px - 200, px + 200, net, end))
+            else:
+                found.append((x + item.tongue[0], x + item.tongue[1], "vss", end))
+            x += item.width + 4000
+        return found, places, x
 
-    below = stubs(lower, 0, False)
+    def clash(shift):
+        below, *_ = ends(lower, 0, False)
+        above, *_ = ends(upper, shift, True)
+        return any(a1 < b2 + 1000 and b1 < a2 + 1000 and n != m
+                   for a1, a2, n, _ in below for b1, b2, m, _ in above)
+
     shift = 0
-    while any(abs(a - b) < 1000 and n != m for a, n, _ in below for b, m, _ in stubs(upper, shift, True)):
+    while clash(shift):
         shift += 500
-    above = stubs(upper, shift, True)
+    below, lower_x, right = ends(lower, 0, False)
+    above, upper_x, upper_right = ends(upper, shift, True)
 
-    # rows of cells, the upper one mirrored so its ports face the channel
-    x = 0
-    for cell, name in lower:
-        top.place(cell.sheet, x, 0)
-        x += cell.width + 4000
-    right = x
-    x = shift
-    for cell, name in upper:
-        top.place(cell.sheet, x, base + cell.height, mirror=True)
-        x += cell.width + 4000
-    right = max(right, x)
-    for px, net, end in below + above:
-        y = track[net]
-        top.box("m3", px - SPINE // 2, min(end, y - 190), px + SPINE // 2, max(end, y + 190))
-        top.via3(px, y)
-        reach[net].append(px)
+    # rows, the upper one mirrored so its ports face the channel
+    for (item, name), x in zip(lower, lower_x):
+        top.place(item.sheet, x, 0)
+    for (item, name), x in zip(upper, upper_x):
+        top.place(item.sheet, x, base + item.height, mirror=True)
+    for x1, x2, net, end in below + above:
+        y, half = track[net], widths.get(net, 400) // 2
+        top.box("m3", x1, min(end, y - half), x2, max(end, y + half))
+        for x in range(x1 + 200, x2 - 199, 800):
+            top.via3(x, y)
+        reach[net] += [x1, x2]
 
-    # lead resistors and capacitors, C1 above the channel and C2 below
-    arrays = right + 12000
-    for resistor, prefix, upwards in (("XR1", "XC1_", True), ("XR2", "XC2_", False)):
-        model, (z, zr), r_w, r_l, *_ = d[resistor]
-        units = sorted(name for name in d if name.startswith(prefix))
-        count = math.isqrt(len(units))
-        assert count * count == len(units) and d[units[0]][1] == [zr, "vss"], prefix
-        side = nm(d[units[0]][2])
-        ry = base + 3000 if upwards else channel - 3000 - 2000 - nm(r_l)
-        points = lead_resistor(top, right + 4000, ry, nm(r_w), nm(r_l))
-        for (px, py), net in zip(points, (z, zr) if upwards else (zr, z)):
-            y = track[net]
-            top.box("m3", px - SPINE // 2, min(py, y - 190), px + SPINE // 2, max(py, y + 190))
-            top.via3(px, y)
-            reach[net].append(px)
-        span = count * (side + 2000) - 2000 + 1000
-        ay = base + 3000 if upwards else channel - 3000 - span + 500
-        mim_array(top, arrays, ay, side, count, 2000)
-        # top plate straight onto its outermost track, bottom plate down a met3 stub
-        y = track[zr]
-        edge = ay + 500 if upwards else ay + span - 1550
-        strip = arrays + side // 10 * 5
-        top.box("m4", strip - 500, min(edge, y - 200), strip + 500, max(edge, y + 200))
-        reach[zr] += [strip - 500, strip + 500]
-        stub = arrays - 300
-        top.box("m3", stub - SPINE // 2, min(ay, track["vss"] - 190), stub + SPINE // 2,
-                max(ay + span - 1000, track["vss"] + 190))
-        top.via3(stub, track["vss"])
-        reach["vss"].append(stub)
+    # lead resistors straight onto their z tracks in met4
+    for (item, name), x in zip(lower + upper, lower_x + upper_x):
+        if name is None:
+            y = track[item.z]
+            end = item.height if item in dict(lower) else base
+            top.box("m4", x + item.resistor[0] + 250, min(end, y), x + item.resistor[1] - 250, max(end, y))
+            reach[item.z] += [x + item.resistor[0], x + item.resistor[1]]
 
     for net, xs in reach.items():
-        y = track[net]
-        top.box("m4", min(xs) - 500, y - 200, max(xs) + 500, y + 200)
+        y, half = track[net], widths.get(net, 400) // 2
+        top.box("m4", min(xs) - 500, y - half, max(xs) + 500, y + half)
         if net in PORTS:
             top.label("m4", min(xs) - 200, y, net)
     layout_cell = Cell("bq_hpn", d, PORTS)
