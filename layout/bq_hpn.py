@@ -742,6 +742,10 @@ def bq_hpn():
         for x in range(x1 + 200, x2 - 199, 800):
             top.via3(x, y)
         reach[net] += [x1, x2]
+    sensed = defaultdict(list)
+    for (item, name), x in zip(lower + upper, lower_x + upper_x):
+        if name and d[name][0] == "ota":
+            sensed[d[name][1][0]].append(x + item.port_x["inp"])
 
     # lead resistors straight onto their z tracks in met4
     for (item, name), x in zip(lower + upper, lower_x + upper_x):
@@ -749,11 +753,14 @@ def bq_hpn():
             y = track[item.z]
             end = item.height if item in dict(lower) else base
             top.box("m4", x + item.resistor[0] + 250, min(end, y), x + item.resistor[1] - 250, max(end, y))
-            reach[item.z] += [x + item.resistor[0], x + item.resistor[1]]
+            sensed[item.z] += [x + item.resistor[0], x + item.resistor[1]]
 
+    # a z track is wide only where the capacitor current passes the OTAs' taps
     for net, xs in reach.items():
         y, half = track[net], widths.get(net, 400) // 2
-        top.box("m4", min(xs) - 500, y - half, max(xs) + 500, y + half)
+        top.box("m4", min(xs) - 500, y - 200, max(xs) + 500, y + 200)
+        wide = sensed.get(net, xs)
+        top.box("m4", min(wide) - 500, y - half, max(wide) + 500, y + half)
         if net in PORTS:
             top.label("m4", min(xs) - 200, y, net)
     layout_cell = Cell("bq_hpn", d, PORTS)
