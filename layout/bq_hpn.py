@@ -600,9 +600,8 @@ def lead_resistor(sheet, x, y, w, l):
     sheet.box("poly", x, y, x + w, y + 2 * head + l)
     sheet.box("polyres", x, y + head, x + w, y + head + l)
     centres = []
-    for low in (y + head - 840, y + head + l + 150):
-        # two rows of contacts, the nearer 150 nm from the body
-        rows = (low, low + 340) if low > y + head else (low + 170, low + 510)
+    # two rows of contacts on each head, the nearer 160 nm from the body
+    for rows in ((y + head - 670, y + head - 330), (y + head + l + 160, y + head + l + 500)):
         for row in rows:
             for cx in range(x + 300, x + w - 469, 340):
                 sheet.box("licon", cx, row, cx + 170, row + 170)
@@ -646,9 +645,9 @@ class Integrator:
         count = math.isqrt(len(units))
         assert count * count == len(units) and d[units[0]][1] == [zr, "vss"], prefix
         self.sheet = Sheet()
-        span = mim_array(self.sheet, 1000, 1000, nm(d[units[0]][2]), count, 2000)
-        rw, rl = nm(w), nm(l)
         side = nm(d[units[0]][2])
+        span = mim_array(self.sheet, 1000, 1000, side, count, 2000)
+        rw, rl = nm(w), nm(l)
         left = 1000 + count // 2 * (side + 2000) + side // 10 * 5 - rw // 10 * 5
         self.resistor = (left, left + rw)
         bottom, top = lead_resistor(self.sheet, left, 1000 + span + 2300, rw, rl)
