@@ -10,7 +10,7 @@
 Xc1   in n1 z1 out vg c2a vdd vss cdi sinkp=9 sinkn=23 leg=12
 Xg11  z1 vg n1 b2q vdd vdd vss ota units=9
 Xg12  z1 vg p2 b2a vdd vdd vss ota units=78
-XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=0.689
+XR1   z1 zr1 sky130_fd_pr__res_generic_po w=40 l=13.78      $ 16.6 Ohm lead, wide so the contacts add little
 * C1: 5 x 5 units of 29.73 um, 44.68 pF, the 44.69 pF of one 149.32 um plate
 XC1_00 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 XC1_01 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
@@ -42,7 +42,7 @@ XC1_24 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 Xc2   p2 z2 vg c2b vdd vss conveyor sink=23 leg=12
 Xg22  z2 vg n1 b2b vdd vdd vss ota units=78
 Xg21  z2 vg out b2z vdd vdd vss ota units=22
-XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=0.689
+XR2   z2 zr2 sky130_fd_pr__res_generic_po w=40 l=13.78      $ as XR1
 * C2: 5 x 5 units of 29.73 um, 44.68 pF, the 44.69 pF of one 149.32 um plate
 XC2_00 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 XC2_01 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
@@ -70,9 +70,4 @@ XC2_22 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 XC2_23 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 XC2_24 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
 
-* ---- estimated wire loads ------------------------------------------------------
-Cw1   z1 vss 60f
-Cw2   z2 vss 60f
-Cw3   n1 vss 40f
-Cw4   p2 vss 30f
 .ends bq_hpn
