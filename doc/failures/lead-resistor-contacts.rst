@@ -17,10 +17,16 @@ reaches the simulated netlist.
 Cause. A body of 0.34 squares cannot be contacted with much less resistance
 than its own at a width of 2 um.
 
-Fix, not applied: the same 16.6 Ohm drawn 40 um wide and 13.78 um long puts
-115 contacts in each row. With that size written into levels/bq_hpn.spice the
-layout script follows it unchanged, DRC and LVS stay clean, and the same
-extraction gives 5.5 Ohm on each side, most of it in the array feed and the
-z track (tried on a scratch copy of the level at commit 554a714). The
-schematic is owned by the section 2 design, so the change waits there; the
-residue can also be taken off the drawn length.
+Fix. The same 16.6 Ohm is now drawn 40 um wide and 13.78 um long, which puts
+115 contacts in each row of each head. DRC and LVS are clean at that size
+(``signoff run signoff/bq_hpn.toml``), and the resistance extraction of a
+scratch copy gave 5.5 Ohm on each side, most of it in the array feed and the
+z track.
+
+Open. The sign-off extraction keeps capacitance only, so those 11 Ohm of
+wiring are not simulated. By estimate (not simulated) they add about 2.4 mrad
+of phase lead to each integrator of section 2 at its 0.786 MHz pole, against
+the 3.7 mrad that the lead resistor is sized for, and so raise that
+section's Q by a few percent. Taking them off the drawn length would make the
+silicon right and the simulation wrong by the same amount, so the drawn body
+is kept equal to the schematic.
