@@ -44,7 +44,7 @@ plots:
 	$(PYTHON) doc/plot_response.py build/signoff/mekband
 
 readme:
-	$(PYTHON) doc/results.py build/signoff/mekband
+	$(PYTHON) doc/results.py build/signoff/mekband build/signoff/bq_hpn
 
 clean:
 	rm -rf build

@@ -64,17 +64,21 @@ def test_real_configuration_rows():
     names = [row["name"] for row in results.rows()]
     assert "function_typical" in names and "input_offset" in names
     assert len(names) == len(set(names))
+    assert [row["name"] for row in results.rows(results.ROOT / "signoff" / "bq_hpn.toml")] == ["notch_ratio"]
 
 
 def test_readme_markers(tmp_path, monkeypatch):
     monkeypatch.setattr(results, "render", lambda run: ["table"])
     readme = tmp_path / "README.md"
     readme.write_text(f"# x\n{results.BEGIN}\nold\n{results.END}\nrest\n")
-    results.main("run", readme)
+    results.main(["run"], readme)
     assert readme.read_text() == f"# x\n{results.BEGIN}\ntable\n{results.END}\nrest\n"
+    monkeypatch.setattr(results, "render", lambda run: [f"table of {run}"])
+    results.main(["one", "two"], readme)
+    assert readme.read_text() == f"# x\n{results.BEGIN}\ntable of one\n\ntable of two\n{results.END}\nrest\n"
     readme.write_text("# x\nno markers\n")
     with pytest.raises(results.ResultsError, match="needs one"):
-        results.main("run", readme)
+        results.main(["run"], readme)
 
 
 # ---- garbled inputs ----------------------------------------------------------------
