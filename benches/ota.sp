@@ -1,6 +1,6 @@
 * ota
 * ==============================================================================
-* ota.sp    OTA transconductance over temperature and supply
+* ota.sp    OTA transconductance over temperature, supply and size
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -20,21 +20,15 @@ Rt4    vdd  t4  1k
 Btemp  tread 0 v=temper
 
 * ------------------------------------------------------------------------------
-* Bank, the section 3 OTA on b3a, other outputs into 0.8 V
+* Bank, the section 3 OTA on b3a, the other sizes on their own outputs
 * ------------------------------------------------------------------------------
 XB iref t0 t1 t2 t3 t4
 + b1a b1b b1q b2a b2b b2q b2z ib b3b b3q btp btn
 + c1a c1b c2a c2b c3a c3b f1 f2 vr ck vdd 0 biasbank
 
-Vl1a   b1a 0 0.8
 Vl1b   b1b 0 0.8
-Vl1q   b1q 0 0.8
-Vl2a   b2a 0 0.8
 Vl2b   b2b 0 0.8
-Vl2q   b2q 0 0.8
-Vl2z   b2z 0 0.8
 Vl3b   b3b 0 0.8
-Vl3q   b3q 0 0.8
 Vltp   btp 0 0.8
 Vltn   btn 0 0.8
 Vlc1a  c1a 0 0.8
@@ -56,6 +50,21 @@ Ren    vdd en 1k
 
 X1 inp inn out ib en vdd 0 ota units=95
 
+* every other size of the filter, each on its bank output at one current per unit
+Vo9    o9   0 0.8
+Vo11   o11  0 0.8
+Vo20   o20  0 0.8
+Vo20b  o20b 0 0.8
+Vo22   o22  0 0.8
+Vo78   o78  0 0.8
+Vo79   o79  0 0.8
+X9   inp inn o9  b2q en vdd 0 ota units=9
+X11  inp inn o11 b3q en vdd 0 ota units=11
+X20  inp inn o20 o20b b1q en vdd 0 ota2 units=20
+X22  inp inn o22 b2z en vdd 0 ota units=22
+X78  inp inn o78 b2a en vdd 0 ota units=78
+X79  inp inn o79 b1a en vdd 0 ota units=79
+
 .control
 set num_threads=1
 set failed = 0
@@ -75,6 +84,37 @@ if gm_corner < 1e-3
   set failed = 1
 end
 set gm_corner = "$&gm_corner"
+
+* ------------------------------------------------------------------------------
+* Gm per unit against the 78-unit OTA
+* ------------------------------------------------------------------------------
+* signed deviations in %, sizes 9 11 20 22 79 95 at 10 kHz, 0.5 and 1 MHz
+setplot const
+let unit_dev = 0*vector(18) - 100
+let point = 0
+foreach frequency 10k 500k 1meg
+  ac lin 1 $frequency $frequency
+  set acplot = $curplot
+  setplot const
+  let reference = abs({$acplot}.i(Vo78))/78
+  if reference < 1e-9
+    echo "ERROR: no transconductance from the 78-unit OTA at $frequency"
+    set failed = 1
+    let reference = 1
+  end
+  foreach size 9 11 20 22 79
+    let unit_dev[point] = (abs({$acplot}.i(Vo$size))/$size/reference - 1)*100
+    let point = point + 1
+  end
+  let unit_dev[point] = (abs({$acplot}.i(Vout))/95/reference - 1)*100
+  let point = point + 1
+  destroy $acplot
+end
+if vecmin(unit_dev) < -50
+  echo "ERROR: an OTA of the size sweep gives no transconductance"
+  set failed = 1
+end
+let gm_unit_pct = vecmax(abs(unit_dev))
 
 * ------------------------------------------------------------------------------
 * Temperature and supply grid
@@ -134,5 +174,12 @@ end
 echo "gm_temp_pct = $&gm_temp_pct"
 echo "gm_supply_pct = $&gm_supply_pct"
 echo "gm_corner_pct = $&gm_corner_pct"
+let index = 12
+foreach size 9 11 20 22 79 95
+  let value = unit_dev[index]
+  echo "gm_unit_1meg_pct_$size = $&value"
+  let index = index + 1
+end
+echo "gm_unit_pct = $&gm_unit_pct"
 .endc
 .end

@@ -24,10 +24,12 @@
 .param l_nmir   = {0.5*w_nmir/(0.4*scale)}
 .param w_ncas   = {max(0.42, 4*scale)}
 .param l_ncas   = {1*w_ncas/(4*scale)}
-.param w_sink   = {max(0.42, 1.25*scale)}
-.param l_sink   = {4*w_sink/(1.25*scale)}
+.param w_sink   = {4*scale}
+.param l_sink   = {16}
 .param w_gate   = {max(0.42, 2.5*scale)}
 .param l_gate   = {0.25*w_gate/(2.5*scale)}
+.param w_drop   = {3*scale}
+.param l_drop   = {12}
 .param w_lead   = {sqrt(1200*scale)}
 
 * junction areas and perimeters of one finger
@@ -53,6 +55,8 @@
 .param p_sink   = {2*w_sink+0.58}
 .param a_gate   = {0.29*w_gate}
 .param p_gate   = {2*w_gate+0.58}
+.param a_drop   = {0.29*w_drop}
+.param p_drop   = {2*w_drop+0.58}
 
 * ---- enable -----------------------------------------------------------------
 XMei   enb en  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5  as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -117,10 +121,12 @@ XMn4c  o1  vcn b4  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_n
 XMn5   b5  n3  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir} m=14 mult=14                  $ twice XMn3
 XMn5c  o2  vcn b5  vss sky130_fd_pr__nfet_01v8_lvt w={w_ncas} l={l_ncas} as={a_ncas} ad={a_ncas} ps={p_ncas} pd={p_ncas} m=14 mult=14                  $ as XMn3c
 
-* ---- cascode gates, ib/8 each -----------------------------------------------
-* Each gate comes from a stack of replica fingers: a cascode diode on three
-* mirror fingers in series, which keeps every mirror finger just saturated.
-XMcb   vcp ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_sink} l={l_sink} as={a_sink} ad={a_sink} ps={p_sink} pd={p_sink}                               $ ib/8 from XMb
+* ---- cascode gates, ib/10 each ----------------------------------------------
+* Each cascode gate comes from a stack of replica fingers: a cascode diode on
+* three mirror fingers in series, which keeps every mirror finger just saturated.
+* XMcb keeps L 16 at every size, because a sink narrowed to the width floor
+* and lengthened instead gives a share of ib that drifts with units.
+XMcb   vcp ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_sink} l={l_sink} as={a_sink} ad={a_sink} ps={p_sink} pd={p_sink}                               $ ib/10 from XMb
 XMcx1  x1  vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ PMOS mirror finger
 XMcx2  x2  vcp x1  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ PMOS mirror finger
 XMcx3  x3  vcp x2  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ PMOS mirror finger
@@ -138,13 +144,17 @@ XMnx1  y1  vcn vss vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_n
 * gq rides on the sources' midpoint cm, so the pair keeps its Vds at any
 * supply. Its current comes from a copy of the vcp stack, never from the pair,
 * so no state with the pair and its cascodes off can hold.
+* The drop of XMgy1 to XMgy3 is the pair's Vds, and Gm per ampere falls by
+* several percent when it nears 4 U_T. They are long fingers of one length at
+* every size: mirror fingers at the width floor are longer, have a lower VT
+* and gave the small OTAs 40 mV less Vds at -40 C.
 XMgx1  g1  vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ copy of the vcp stack
 XMgx2  g2  vcp g1  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ copy of the vcp stack
 XMgx3  g3  vcp g2  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pmir} l={l_pmir} as={a_pmir} ad={a_pmir} ps={p_pmir} pd={p_pmir}                               $ copy of the vcp stack
 XMgk   gq  vcp g3  vdd sky130_fd_pr__pfet_01v8_lvt w={w_pcas} l={l_pcas} as={a_pcas} ad={a_pcas} ps={p_pcas} pd={p_pcas}                               $ copy of the vcp stack
 XMg    gq  gq  h3  vss sky130_fd_pr__nfet_01v8_lvt w={w_gate} l={l_gate} as={a_gate} ad={a_gate} ps={p_gate} pd={p_gate}                               $ quarter of an XMc1 finger
-XMgy3  h3  gq  h2  vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir}                               $ NMOS mirror finger
-XMgy2  h2  gq  h1  vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir}                               $ NMOS mirror finger
-XMgy1  h1  gq  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_nmir} l={l_nmir} as={a_nmir} ad={a_nmir} ps={p_nmir} pd={p_nmir}                               $ NMOS mirror finger
+XMgy3  h3  gq  h2  vss sky130_fd_pr__nfet_01v8_lvt w={w_drop} l={l_drop} as={a_drop} ad={a_drop} ps={p_drop} pd={p_drop}                               $ sets the pair's Vds
+XMgy2  h2  gq  h1  vss sky130_fd_pr__nfet_01v8_lvt w={w_drop} l={l_drop} as={a_drop} ad={a_drop} ps={p_drop} pd={p_drop}                               $ sets the pair's Vds
+XMgy1  h1  gq  cm  vss sky130_fd_pr__nfet_01v8_lvt w={w_drop} l={l_drop} as={a_drop} ad={a_drop} ps={p_drop} pd={p_drop}                               $ sets the pair's Vds
 
 .ends ota2
