@@ -141,3 +141,7 @@ Rejection, high side              46.68 -> 47.62   50.02 -> 49.96
 ================================  ===============  ===============
 
 Gain, variation and rejection are in dB.
+
+On the drawn section 2 (extracted, capacitance only, ``signoff run
+signoff/bq_hpn.toml`` after the fix) fn/f0 reads 0.52813 at tt, 0.52683 at
+ss_cold and 0.52784 at ff_hot, so the row is met at every corner.
