@@ -31,7 +31,7 @@ Cbn    bsn   0     0.5p
 Ibn    0     bsn   dc 0 ac 0
 Vbn    bsn   bn    0
 Vbz    bz    0     dc 0.8 ac 0
-Xb     bp bn bz vg bib vdd 0 cdin sinkp=9 sinkn=22 leg=12
+Xb     bp bn bz vg bib vdd 0 cdin sinkp=9 sinkn=36 leg=48
 
 * ---- conveyor as in section 3 -----------------------------------------------------
 Bcib   vdd   cib   i={4u*(temper+273.15)/300.15}

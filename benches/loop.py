@@ -28,7 +28,7 @@ LOOPS = {
     "cdi":      {"ports": ["p", "n", "z", "zc", "vg", "ib", "vdd", "vss"], "terminals": ["p", "n"],
                  "uses": ["sinkp=9 sinkn=23 leg=12", "sinkp=17 sinkn=30 leg=18"]},
     "cdin":     {"ports": ["p", "n", "z", "vg", "ib", "vdd", "vss"],       "terminals": ["p", "n"],
-                 "uses": ["sinkp=9 sinkn=22 leg=12"]},
+                 "uses": ["sinkp=9 sinkn=36 leg=48"]},
     "conveyor": {"ports": ["p", "z", "vg", "ib", "vdd", "vss"],            "terminals": ["p"],
                  "uses": ["sink=21 leg=12", "sink=23 leg=12", "sink=29 leg=18"]},
     "cfollow":  {"ports": ["in", "out", "vg", "ib", "vdd", "vss"],         "terminals": ["in"],

@@ -25,7 +25,7 @@ Xb1b  b1b vdd ibias n=79
 Xb1q  b1q vdd ibias n=20
 Xbtp  btp vdd ibias n=9
 Xbtn  btn vdd ibias n=4
-Xc11  p11 n11 z11 vg c11 vdd 0 cdin sinkp=9 sinkn=22 leg=12
+Xc11  p11 n11 z11 vg c11 vdd 0 cdin sinkp=9 sinkn=36 leg=48
 Xc12  p12 z12 vg c12 vdd 0 conveyor sink=21 leg=12
 Xg111 z11 vg o1 o2 b1q testb vdd 0 ota2 units=20
 Xg112 z11 vg o3 b1a vdd vdd 0 ota units=79

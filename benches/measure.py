@@ -191,6 +191,17 @@ def selectivity_db(t, y, f_pass=1e6, f_stop=(0.3e6, 3e6), window=10e-6):
     return 20 * math.log10(amplitudes[0] / stop)
 
 
+def peak_deviation(t, y, reference, start):
+    """Largest |y - reference| from start to the end of the record."""
+    t, y = _record("t", t, "y", y, strict=False)
+    reference = _finite("reference", reference)
+    start = _finite("start", start)
+    late = t >= start
+    if start < t[0] or np.count_nonzero(late) < 2:
+        raise ValueError(f"start {start:g} s leaves fewer than two points of the record, {t[0]:g} to {t[-1]:g} s")
+    return float(np.max(np.abs(y[late] - reference)))
+
+
 def thd(t, y, f0, periods, harmonics=9):
     """Total harmonic distortion as a ratio, from the 2nd up to the given harmonic."""
     if isinstance(harmonics, bool) or not isinstance(harmonics, (int, np.integer)) or harmonics < 2:

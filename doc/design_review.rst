@@ -185,9 +185,11 @@ The test-mode change of section 3 was reviewed on its own at the same time.
        and by a power-on reset. Relay and kick stay off while comp follows
        onto zref. Then zref is held, the kick is made and the relay enabled.
      - ``testmode`` cases power_ramp, retest and late_test (own rows on DONE
-       and the count error at every corner). power_ramp and late_test are
-       open: section 1 can lock into a limit cycle after the supply ramp
-       (``doc/failures/section1-power-up-limit-cycle.rst``).
+       and the count error at every corner). Section 1 no longer locks into
+       a limit cycle after the supply ramp (failure note "Section 1 locked
+       into a limit cycle after power-up"). The ``function`` row
+       power_up_idle ramps the supply in normal mode and is open for
+       sections 2 and 3.
    * - DR-13
      - serious
      - comp's offset (sigma 14 mV at tt) was as large as the window in which

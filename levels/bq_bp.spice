@@ -8,7 +8,10 @@
 .subckt bq_bp in out z1 zref vg osc test testb sample b1a b1b b1q btp btn c1a c1b vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
-Xc1   in n1 z1 vg c1a vdd vss cdin sinkp=9 sinkn=22 leg=12
+* sinkn and leg keep n1 regulated when g22 and g11 are driven out of their
+* linear range. At sinkn 22, leg 12 n1 clipped, g11's damping was lost and the
+* section locked into a 0.2 MHz limit cycle after power-up.
+Xc1   in n1 z1 vg c1a vdd vss cdin sinkp=9 sinkn=36 leg=48
 Xg11  z1 vg n1 out b1q testb vdd vss ota2 units=20
 Xg12  z1 vg p2 b1a vdd vdd vss ota units=79
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=1.660

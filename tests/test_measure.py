@@ -227,6 +227,34 @@ def test_tone_amplitude_garbled_record():
         measure.tone_amplitude(t, y[:-1], 1e6, 10)
 
 
+# ---- power-up ------------------------------------------------------------------
+
+def test_peak_deviation_known():
+    t = uneven_time(20e-6, 4000)
+    y = 0.2 + np.where(t < 10e-6, 5.0, 0.3) * np.sin(2 * np.pi * 1e6 * t)
+    assert measure.peak_deviation(t, y, 0.2, 10e-6) == pytest.approx(0.3, rel=1e-2)
+    assert measure.peak_deviation(t, y, -0.2, 10e-6) == pytest.approx(0.7, rel=1e-2)
+    assert measure.peak_deviation(t, y, 0.2, 0.0) == pytest.approx(5.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("start", [20e-6, 25e-6, -1e-6, float("nan")])
+def test_peak_deviation_bad_start(start):
+    t = np.linspace(0, 20e-6, 201)
+    with pytest.raises(ValueError):
+        measure.peak_deviation(t, np.zeros_like(t), 0.0, start)
+
+
+def test_peak_deviation_garbled():
+    t = np.linspace(0, 20e-6, 201)
+    y = np.sin(2 * np.pi * 1e6 * t)
+    with pytest.raises(ValueError):
+        measure.peak_deviation(t, np.where(t > 15e-6, np.nan, y), 0.0, 10e-6)
+    with pytest.raises(ValueError):
+        measure.peak_deviation(t, y[:-1], 0.0, 10e-6)
+    with pytest.raises(ValueError):
+        measure.peak_deviation(t, y, None, 10e-6)
+
+
 def three_tones(low, high, seed=2):
     t = uneven_time(30e-6, 30000, seed)
     y = (np.sin(2 * np.pi * 1e6 * t) + low * np.sin(2 * np.pi * 0.3e6 * t + 0.5)
