@@ -71,8 +71,10 @@ is 2.258 mW against 2.101 mW (``thd``), 19.37 nA rms of input noise against
 (``loop``). All are schematic runs.
 
 Sections 2 and 3 lock in the same way. The row power_up_idle (``function``
-bench: supply ramp, TEST low, no input) reads 45.0 uA at tt, with the
-terminals of both later sections swinging from rail to rail. In a scratch run
-with section 2's cdi at sinkn 36, leg 48 and section 3's at sinkn 42, leg 54,
-IOUT came within 0.11 uA of its DC value at tt. Those sections are not changed
-here, and the same sizing in both would put power near 2.56 mW.
+bench: supply ramp, TEST low, no input) reads 45.0 uA at tt, 30.4 uA at
+ss_cold and 55.1 uA at ff_hot, with the terminals of both later sections
+swinging from rail to rail. In a scratch run at tt with section 2's cdi at
+sinkn 36, leg 48 and section 3's at sinkn 42, leg 54, IOUT still moved by
+about 50 uA until 50 us and came within 0.11 uA of its DC value only after
+75 us, so those sizes are marginal. Sections 2 and 3 are not changed here,
+and the same sizing in both would put power near 2.56 mW.
