@@ -62,9 +62,15 @@ The figure is the largest deviation of IOUT from its final value from 80 to
 The two sizings that fit the power budget make the cycle larger, so a larger
 range in the input cells alone cannot meet power_up_idle within 2.5 mW. A fix
 that keeps the OTAs out of saturation or keeps the damping effective in
-overload is needed. Neither a clamp on the z nodes nor a damping path past n1
-was tried. A clamp made of MOS diodes to V_VG acts only beyond about 0.4 V,
-where the OTAs are already saturated, so it needs a reference near
-V_VG +- 0.1 V. Moving g11 of section 2 or 3 onto z1 also removes its share
+overload is needed.
+
+A clamp on every z node of both sections was tried in the same scratch run
+with the input cells as built: an NMOS from VDD and a PMOS to ground, each
+with its gate on V_VG and its source on the z node (lvt, 4/0.5 um and
+8/0.5 um). IOUT still moved by 53.1 uA from 80 to 90 us, and n1 and p2 of
+section 2 still swing rail to rail. Such a clamp holds z only beyond about
+0.4 V from V_VG, where the OTAs are already saturated (33 uA from about
+0.25 V), so a useful clamp needs a reference near V_VG +- 0.1 V, with its
+effect on THD still to be checked. A damping path past n1 was not tried. Moving g11 of section 2 or 3 onto z1 also removes its share
 from the Z-copy output, which forms part of each section's response.
 Recovery from an input overload burst was not simulated.
