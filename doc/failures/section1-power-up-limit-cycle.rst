@@ -66,8 +66,9 @@ Feeding g11's damping output straight into z1, past the n terminal, was also
 tried and left a smaller cycle (-0.50 V to +0.17 V at tt), because g22 alone
 still overloads n1.
 
-With the fix, and with the OTA before that change, the ``testmode`` rows hold at tt (power_ramp count 326, error
-0.21 %, late_test error 0.10 %) and at ff_hot (error 0.33 %). At tt the cost
+With the fix, and with the OTA before that change, the ``testmode`` rows
+hold at tt (power_ramp count 326, error 0.21 %, late_test error 0.10 %), at
+ss_cold (error 0.49 %) and at ff_hot (error 0.33 %). At tt the cost
 is 2.258 mW against 2.101 mW (``thd``), 19.37 nA rms of input noise against
 18.44 nA (``noise``) and a least gm x Rz of 5582 (``mcdta``). THD at tt is
 0.799 % (``thd``) and the least loop phase margin stays 67.6 degrees
