@@ -8,18 +8,13 @@ import measure
 
 TONE = "0.6u"
 WINDOW = 10e-6
-RAMP = 10e-6
 IDLE_START = 80e-6
 IDLE_STOP = 90e-6
 
 
 def power_up(corner, iout_op):
     """Idle filter after a supply ramp: largest step of IOUT from its DC value late in the run."""
-    lines = rig.netlist([])
-    supply = [k for k, line in enumerate(lines) if line.split()[:4] == ["Vdd", "vdd", "0", "{vdd}"]]
-    if len(supply) != 1:
-        raise rig.BenchError(f"expected one fixed Vdd line in the netlist, found {len(supply)}")
-    lines[supply[0]] = f"Vdd   vdd 0 pwl(0 0 {RAMP} {{vdd}})"
+    lines = rig.netlist([], supply=rig.supply_wave(True))
     # the supply ramps, so only the trim pins and the temperature are altered
     control = [line for line in rig.alter_lines(16, corner["vdd"], corner["temp"]) if not line.startswith("alter Vdd")]
     control += [

@@ -41,8 +41,9 @@ SOURCES = {
     "ota":   ("20Meg", "0.3p"),
 }
 
-# Wiring and n-well capacitance of the terminal, not in the schematic.
-C_TERMINAL = "50f"
+# Wiring and n-well capacitance of the terminal, not in the schematic: n1 and
+# p2 of the drawn section 2 carry 0.50 and 0.44 pF in its extraction.
+C_TERMINAL = "500f"
 
 OUTPUTS = {"z", "zc", "out"}
 

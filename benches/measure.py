@@ -146,7 +146,6 @@ def flatness(freq, gain_db, band=(0.85e6, 1.18e6)):
     return float(np.max(inside) - np.min(inside))
 
 
-
 def _extremum(freq, values, index):
     """Vertex of the parabola through three points around index, in log f."""
     x = np.log10(freq[index - 1:index + 2])

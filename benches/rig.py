@@ -15,6 +15,7 @@ LEVELS = ["mcdta", "bq_bp", "bq_hpn", "bq_lpn", "mekband"]
 TRIM_T = 27.0
 TRIM_VDD = 1.8
 TEST_RISE = 1e-6
+RAMP = 10e-6
 TEST_END = 96e-6
 CLOCK_HZ = 10e6
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -77,7 +78,12 @@ def unlisted_levels(levels=LEVELS):
     return [level for level in levels if level.lower() not in listed]
 
 
-def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None):
+def supply_wave(ramp):
+    """The supply source's value: fixed, or a ramp from 0 V over RAMP."""
+    return f"pwl(0 0 {RAMP} {{vdd}})" if ramp else "{vdd}"
+
+
+def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None, supply="{vdd}"):
     """Deck body: the filter, its sources and loads; signal lines drive IIN."""
     lines = [
         f".include {env('SIGNOFF_HEADER')}",
@@ -89,7 +95,7 @@ def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None):
     lines += levels or [f".include {ROOT}/levels/{level}.spice" for level in unlisted_levels()]
     lines += [
         "* supply, reference current, controls",
-        "Vdd   vdd 0 {vdd}",
+        f"Vdd   vdd 0 {supply}",
         "Vsupr vddr 0 {vdd}",
         "Biref vddr iref i={10u*(temper+273.15)/300.15}",
         "Rref  vdd iref 10meg",

@@ -9,8 +9,7 @@ import rig
 import measure
 from tester import trim as tester
 
-RAMP = 10e-6
-RESET_LATE = RAMP + 0.2e-6
+RESET_LATE = rig.RAMP + 0.2e-6
 RESET_EARLY = 0.2e-6
 EDGE = 5e-9
 WINDOW = rig.TEST_END - rig.TEST_RISE
@@ -19,7 +18,7 @@ WINDOW = rig.TEST_END - rig.TEST_RISE
 CASES = {
     "power_ramp":   {"ramp": True,  "test": [(0.0, 1)],                                   "reset": RESET_LATE,  "offset": 0.0},
     "retest":       {"ramp": False, "test": [(1e-6, 1), (20e-6, 0), (21e-6, 1)],         "reset": RESET_EARLY, "offset": 0.0},
-    "late_test":    {"ramp": True,  "test": [(RAMP + 10e-6, 1)],                          "reset": RESET_LATE,  "offset": 0.0},
+    "late_test":    {"ramp": True,  "test": [(rig.RAMP + 10e-6, 1)],                      "reset": RESET_LATE,  "offset": 0.0},
     "offset_plus":  {"ramp": False, "test": [(rig.TEST_RISE, 1)],                         "reset": RESET_EARLY, "offset": 0.025},
     "offset_minus": {"ramp": False, "test": [(rig.TEST_RISE, 1)],                         "reset": RESET_EARLY, "offset": -0.025},
 }
@@ -30,16 +29,12 @@ BANK = ("b1a b1b b1q rest rest rest rest rest rest rest btp btn "
 
 # ---- stimuli -----------------------------------------------------------------
 
-def supply_wave(ramp):
-    return f"pwl(0 0 {RAMP} {{vdd}})" if ramp else "{vdd}"
-
-
 def test_wave(edges, ramp=False):
     """TEST from its edges, each a real 5 ns edge. High from 0 s is tied to the supply."""
     if edges[0][0] <= 0:
         if len(edges) > 1 or not edges[0][1]:
             raise ValueError("TEST can start high only when it stays tied to the supply")
-        return supply_wave(ramp)
+        return rig.supply_wave(ramp)
     points, level = [(0.0, 0)], 0
     for time, new in edges:
         if time <= points[-1][0] or new == level:
@@ -69,7 +64,7 @@ def error_pct(count, done, fc):
 # ---- one case ----------------------------------------------------------------------
 
 def netlist(case):
-    vdd = supply_wave(case["ramp"])
+    vdd = rig.supply_wave(case["ramp"])
     lines = [
         f".include {rig.env('SIGNOFF_HEADER')}",
         f".include {rig.env('SIGNOFF_NETLIST')}",

@@ -41,6 +41,19 @@ def rows(config=ROOT / "signoff" / "mekband.toml"):
     return found
 
 
+def drawn(config=ROOT / "signoff" / "mekband.toml"):
+    """{bench: cells it simulates from their extracted layout}."""
+    with open(config, "rb") as handle:
+        table = tomllib.load(handle)
+    extracted = {cell["name"] for cell in table.get("cell", []) if cell.get("layout")}
+    found = {}
+    for bench in table.get("bench", []):
+        listed = bench.get("cell", [])
+        listed = [listed] if isinstance(listed, str) else listed
+        found[bench["name"]] = sorted(extracted & set(listed))
+    return found
+
+
 def values(path):
     """{row: [(where, value, view)]} from spec/values.csv."""
     table = {}
@@ -106,7 +119,7 @@ def limit(row):
     return (f">= {number(row['min'])}" if "min" in row else f"<= {number(row['max'])}") + unit
 
 
-def table(spec_rows, measured, judged):
+def table(spec_rows, measured, judged, extracted=None):
     lines = ["| row | limit | tt | worst corner | mismatch samples | view | state |",
              "|---|---|---|---|---|---|---|"]
     for row in spec_rows:
@@ -123,6 +136,9 @@ def table(spec_rows, measured, judged):
         typical = next((number(value) for where, value in corners if where == "tt"), "")
         far = f"{number(worst(row, corners)[1])} ({worst(row, corners)[0]})" if corners else ""
         view = "/".join(sorted({view for _, _, view in points})) or "not run"
+        cells = (extracted or {}).get(row.get("figure", "").split(".")[0], [])
+        if points and view == "schematic" and cells:
+            view = "schematic, " + ", ".join(cells) + " extracted"
         if row.get("stretch"):
             state = "printed (stretch)" if points else "not run (stretch)"
         else:
@@ -149,7 +165,7 @@ def render(run):
              f"{commit(run)} (verdict SIGNOFF {verdict}). The tt column is the typical corner, the "
              "worst corner is the one nearest to or beyond a limit, and the mismatch samples are "
              "the fixed-seed run at tt.", ""]
-    return lines + table(rows(config), values(run / "spec" / "values.csv"), judged)
+    return lines + table(rows(config), values(run / "spec" / "values.csv"), judged, drawn(config))
 
 
 def main(runs=RUNS, readme=ROOT / "README.md"):

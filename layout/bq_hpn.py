@@ -38,6 +38,12 @@ HEAD = 2160       # resistor contact head
 RES_PITCH = 750
 SHELF_GAP = 1700  # between bands of a shelf, so n-wells keep 1.27 um apart
 
+# Nets in antiphase never run on neighbouring tracks or trunks. The OTA's
+# PMOS diode nodes d1 and d2 side by side coupled 71 fF, a Miller load across
+# the mirror. Its inputs inp and inn side by side coupled each z node to vg,
+# which moved vg and with it every OTA's reference.
+ANTIPHASE = {frozenset(("d1", "d2")), frozenset(("inp", "inn"))}
+
 
 def nm(um):
     return int(round(um * 200)) * 5
@@ -347,6 +353,16 @@ class Resistors(Band):
             sheet.box(layer, x0 - grow, low - grow, right + grow, high + grow)
 
 
+def apart(nets):
+    """Track order with no antiphase pair side by side: the second net of a
+    pair trades places with the net after it."""
+    nets = list(nets)
+    for i in range(len(nets) - 2):
+        if frozenset(nets[i:i + 2]) in ANTIPHASE:
+            nets[i + 1], nets[i + 2] = nets[i + 2], nets[i + 1]
+    return nets
+
+
 class Shelf:
     """Bands side by side, sharing a channel of met2 tracks below and one
     above, one track a net."""
@@ -361,7 +377,7 @@ class Shelf:
             width, tall, below, above = band.measure()
             down += [band.bulk] + below
             up += above
-        down, up = list(dict.fromkeys(down)), list(dict.fromkeys(up))
+        down, up = apart(dict.fromkeys(down)), apart(dict.fromkeys(up))
         sd_track = {n: y0 + MARGIN + TRACK // 2 + i * PITCH for i, n in enumerate(down)}
         ring_y = y0 + MARGIN + len(down) * PITCH + MARGIN
         ring_top = ring_y + 2 * RING + max(band.inside() for band in self.bands)
@@ -427,7 +443,7 @@ class Cell:
         for net, items in tracks.items():
             counts[net] += len(items)
         trunks = [n for n in tracks if counts[n] > 1 or n in self.ports or n in cap_nets]
-        trunks = [n for n in trunks if n != "vss"] + ["vss"]
+        trunks = apart([n for n in trunks if n != "vss"]) + ["vss"]
         x_trunk = {n: right + 1000 + i * SPINE_PITCH for i, n in enumerate(trunks)}
         self.width = right + 1000 + len(trunks) * SPINE_PITCH
 

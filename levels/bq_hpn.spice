@@ -10,64 +10,68 @@
 Xc1   in n1 z1 out vg c2a vdd vss cdi sinkp=9 sinkn=23 leg=12
 Xg11  z1 vg n1 b2q vdd vdd vss ota units=9
 Xg12  z1 vg p2 b2a vdd vdd vss ota units=78
-XR1   z1 zr1 sky130_fd_pr__res_generic_po w=40 l=13.78      $ 16.6 Ohm lead, wide so the contacts add little
-* C1: 5 x 5 units of 29.73 um, 44.68 pF, the 44.69 pF of one 149.32 um plate
-XC1_00 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_01 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_02 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_03 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_04 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_05 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_06 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_07 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_08 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_09 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_10 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_11 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_12 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_13 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_14 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_15 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_16 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_17 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_18 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_19 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_20 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_21 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_22 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_23 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC1_24 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+* XR1: 78 Ohm lead; its phase lead cancels the drawn cells' excess phase,
+* which raised Q from 9.3 to 13.2 on the extraction with 16.6 Ohm. Wide, so
+* the contact heads add little.
+XR1   z1 zr1 sky130_fd_pr__res_generic_po w=40 l=65
+* C1: 5 x 5 units of 29.49 um, 43.96 pF; the drawn z1 node adds about
+* 0.85 pF, so the node keeps the 44.7 pF that the section was tuned on.
+XC1_00 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_01 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_02 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_03 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_04 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_05 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_06 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_07 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_08 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_09 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_10 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_11 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_12 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_13 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_14 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_15 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_16 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_17 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_18 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_19 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_20 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_21 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_22 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_23 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC1_24 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
 
 * ---- integrator 2 ------------------------------------------------------------
 Xc2   p2 z2 vg c2b vdd vss conveyor sink=23 leg=12
 Xg22  z2 vg n1 b2b vdd vdd vss ota units=78
 Xg21  z2 vg out b2z vdd vdd vss ota units=22
-XR2   z2 zr2 sky130_fd_pr__res_generic_po w=40 l=13.78      $ as XR1
-* C2: 5 x 5 units of 29.73 um, 44.68 pF, the 44.69 pF of one 149.32 um plate
-XC2_00 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_01 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_02 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_03 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_04 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_05 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_06 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_07 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_08 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_09 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_10 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_11 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_12 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_13 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_14 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_15 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_16 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_17 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_18 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_19 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_20 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_21 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_22 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_23 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
-XC2_24 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.73 l=29.73
+XR2   z2 zr2 sky130_fd_pr__res_generic_po w=40 l=65         $ as XR1
+* C2: as C1; the drawn z2 node adds about 0.77 pF
+XC2_00 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_01 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_02 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_03 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_04 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_05 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_06 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_07 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_08 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_09 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_10 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_11 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_12 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_13 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_14 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_15 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_16 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_17 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_18 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_19 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_20 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_21 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_22 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_23 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
+XC2_24 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
 
 .ends bq_hpn

@@ -113,3 +113,16 @@ def test_statistic_and_stretch_rows():
     lines = results.table(spec_rows, measured, {})
     assert lines[2] == "| offset | -10 to 10 mV |  |  | 3sigma: -1.7 to 2.3 | schematic | not run |"
     assert lines[3] == "| quiet | <= 15 nA rms | 18.4 | 18.4 (tt) |  | schematic | printed (stretch) |"
+
+
+def test_rows_of_benches_on_a_drawn_cell():
+    measured = {"gain": [("tt", 13.3, "schematic")], "noise": [("tt", 19.4, "schematic")]}
+    lines = results.table(ROWS[:2], measured, {"gain": "met", "noise": "met"}, {"trimmed": ["bq_hpn"], "noise": []})
+    assert lines[2] == "| gain | 11.4 to 14.4 dB | 13.3 | 13.3 (tt) |  | schematic, bq_hpn extracted | met |"
+    assert lines[3] == "| noise | <= 30 nA rms | 19.4 | 19.4 (tt) |  | schematic | met |"
+
+
+def test_drawn_cells_of_the_real_configuration():
+    found = results.drawn()
+    assert found["trimmed"] == ["bq_hpn"]
+    assert found["loop"] == []

@@ -81,7 +81,7 @@ def test_test_wave_edges_in_order():
 
 
 def test_test_wave_tied_high_follows_supply():
-    assert testmode.test_wave([(0.0, 1)], ramp=True) == testmode.supply_wave(True)
+    assert testmode.test_wave([(0.0, 1)], ramp=True) == testmode.rig.supply_wave(True)
     assert testmode.test_wave([(0.0, 1)], ramp=False) == "{vdd}"
 
 
