@@ -355,11 +355,14 @@ class Resistors(Band):
 
 def apart(nets):
     """Track order with no antiphase pair side by side: the second net of a
-    pair trades places with the net after it."""
+    pair trades places with the net after it, or at the end the first with
+    the net before it."""
     nets = list(nets)
-    for i in range(len(nets) - 2):
+    for i in range(len(nets) - 1):
         if frozenset(nets[i:i + 2]) in ANTIPHASE:
-            nets[i + 1], nets[i + 2] = nets[i + 2], nets[i + 1]
+            j, k = (i + 1, i + 2) if i + 2 < len(nets) else (i, i - 1)
+            if k >= 0:
+                nets[j], nets[k] = nets[k], nets[j]
     return nets
 
 

@@ -67,8 +67,8 @@ Fix
 
 - ``layout/bq_hpn.py`` never places an antiphase pair (d1 and d2, inp and
   inn) on neighbouring tracks or trunks. The z to vg couplings fell to 6.6 and
-  5.8 fF and d1 to d2 to 42 fF, and Q to 12.4.
-- The lead resistors R1 and R2 were raised from 16.6 to 78 Ohm (40 x 65 um),
+  5.8 fF and d1 to d2 to 19 fF.
+- The lead resistors R1 and R2 were raised from 16.6 to 75 Ohm (40 x 62 um),
   so their phase lead cancels the drawn cells' excess phase.
 - The MIM units were made 29.49 um (43.96 pF each array), so the z nodes
   with their wiring keep the 44.7 pF that the section was tuned on.
@@ -84,12 +84,12 @@ with its schematic before it, in the same deck (one-off runs).
      - Q, schematic / extracted
      - Notch (MHz), schematic / extracted
    * - tt
-     - 0.7921 / 0.7921
-     - 9.34 / 9.29
+     - 0.7921 / 0.7916
+     - 9.34 / 9.34
      - 0.4205 / 0.4183
    * - ss_cold
      - 0.6959 / 0.7003
-     - 9.38 / 9.24
+     - 9.38 / 9.29
      - 0.3694 / 0.3690
    * - ff_hot
      - 0.8781 / 0.8745
@@ -97,20 +97,23 @@ with its schematic before it, in the same deck (one-off runs).
      - 0.4659 / 0.4616
 
 The whole filter on the extracted section 2, ``signoff sim
-signoff/mekband.toml trimmed --corner tt --samples 0``, now reads a centre
+signoff/mekband.toml trimmed --corner tt --samples 0`` on an earlier step of
+the fix (leads of 78 Ohm, d1 and d2 still side by side at one channel's end,
+Q 9.29 at tt in the table's deck), read a centre
 frequency error of 0.43 %, gain 13.31 dB, passband flatness 1.38 dB and
 rejection 50.5 and 47.6 dB, against 0.40 %, 13.28 dB, 1.36 dB, 50.4 and
 47.7 dB of the whole filter on the schematic of section 2 before the fix (the
 clean-clone run of commit a1d33db).
 
 The schematic of section 2 now holds the drawn values, so alone it runs at Q
-7.45 and 1.6 % above its f0 at tt. It is only the source for LVS, and no
+7.55 and 1.6 % above its f0 at tt. It is only the source for LVS, and no
 bench simulates it in the whole filter.
 
 The extracted netlist has 1862 device lines and 3000 capacitances, against
 330 device lines in the schematic. A 10 us run of the ``function``
 deck took 88 s on it against 20 s on the schematic, and the ``trimmed``
-bench at tt took 24 min against 5.6 min.
+bench at tt took 24 min against 5.6 min (the last on 8 busy cores in a
+clean-clone run, the first on an idle machine).
 
 Loop margin with the drawn terminal capacitance
 -----------------------------------------------
