@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
 LEVELS = ["mcdta", "bq_bp", "bq_hpn", "bq_lpn", "mekband"]
+DRAWN = ["bq_hpn"]
 TRIM_T = 27.0
 TRIM_VDD = 1.8
 TEST_RISE = 1e-6
@@ -75,6 +76,11 @@ def unlisted_levels(levels=LEVELS):
     extracted layout, and a second copy from levels/ would define it twice.
     """
     listed = defined_cells(env("SIGNOFF_NETLIST"))
+    # a drawn level's schematic holds the values tuned for its wiring, so
+    # without its extraction the filter would be detuned
+    drawn = [level for level in levels if level in DRAWN and level.lower() not in listed]
+    if drawn:
+        raise BenchError(f"{', '.join(drawn)} is drawn: list it among the bench's cells")
     return [level for level in levels if level.lower() not in listed]
 
 

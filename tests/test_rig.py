@@ -141,10 +141,8 @@ def test_meters_known_tree(tmp_path, monkeypatch):
 
 
 def test_meters_of_the_real_levels(tmp_path, monkeypatch):
-    (tmp_path / "cells.spice").write_text(".subckt cdi p n z zc vg ib vdd vss\n.ends cdi\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    _, meters = rig.metered_levels()
+    _, meters = rig.metered_levels(levels=rig.LEVELS)
     paths = [path for _, path, _ in meters]
     assert len(paths) == len(set(paths))
     for block in ("xdut.xbank", "xdut.xref", "xdut.xs1", "xdut.xs2", "xdut.xs3", "xdut.xcmp"):
@@ -197,10 +195,18 @@ def test_defined_cells_missing_files_fail(tmp_path):
 def test_unlisted_levels(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    netlist.write_text(".subckt ota inp inn o ib en vdd vss\n.ends ota\n")
-    assert rig.unlisted_levels() == rig.LEVELS
     netlist.write_text(".subckt ota inp inn o ib en vdd vss\n.ends ota\n.subckt bq_hpn in out\n.ends\n")
     assert rig.unlisted_levels() == [level for level in rig.LEVELS if level != "bq_hpn"]
+    netlist.write_text(".subckt ota inp inn o ib en vdd vss\n.ends ota\n.subckt mcdta a b\n.ends\n.subckt bq_hpn in out\n.ends\n")
+    assert rig.unlisted_levels() == ["bq_bp", "bq_lpn", "mekband"]
+
+
+def test_drawn_level_without_its_extraction_fails(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    netlist.write_text(".subckt ota inp inn o ib en vdd vss\n.ends ota\n")
+    with pytest.raises(rig.BenchError, match="bq_hpn is drawn"):
+        rig.unlisted_levels()
 
 
 def test_unlisted_levels_need_the_netlist(monkeypatch):

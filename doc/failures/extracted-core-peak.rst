@@ -105,15 +105,26 @@ rejection 50.5 and 47.6 dB, against 0.40 %, 13.28 dB, 1.36 dB, 50.4 and
 47.7 dB of the whole filter on the schematic of section 2 before the fix (the
 clean-clone run of commit a1d33db).
 
+In ``signoff run signoff/mekband.toml`` on the same step (commit 5edd949) the
+whole filter after trim read fc errors of 0.43, 3.27 and 0.45 %, passband
+flatness 1.38, 1.37 and 1.38 dB and gain 13.31, 13.23 and 13.60 dB at tt,
+ss_cold and ff_hot. The same run caught one bench still on section 2's
+schematic: the ``testmode`` bench took its reference fc from a whole-filter
+AC run without section 2 among its cells, so its count errors rose to 1.50 %
+at tt and 1.78 % at ff_hot. That bench now lists section 2, and the bench
+helper refuses a whole-filter netlist in which the drawn section 2 is not
+the extracted one.
+
 The schematic of section 2 now holds the drawn values, so alone it runs at Q
 7.55 and 1.6 % above its f0 at tt. It is only the source for LVS, and no
 bench simulates it in the whole filter.
 
-The extracted netlist has 1862 device lines and 3000 capacitances, against
+The extracted netlist has 1862 device lines and about 3000 capacitances, against
 330 device lines in the schematic. A 10 us run of the ``function``
 deck took 88 s on it against 20 s on the schematic, and the ``trimmed``
 bench at tt took 24 min against 5.6 min (the last on 8 busy cores in a
-clean-clone run, the first on an idle machine).
+clean-clone run, the first on an idle machine). The whole ``signoff run
+signoff/mekband.toml`` took 89 min against about 17 min before.
 
 Loop margin with the drawn terminal capacitance
 -----------------------------------------------

@@ -48,3 +48,13 @@ of the devices as sized.
 
 The rows centre_frequency_mismatch, gain_mismatch, passband_flatness_mismatch
 and input_offset_mismatch stay open in ``signoff/pending``.
+
+With section 2 extracted
+------------------------
+
+Since the whole-filter benches simulate section 2's extracted layout, every
+finger of it draws its own mismatch. In ``signoff run signoff/mekband.toml``
+on commit 5edd949 the ten samples read fc 0.07 % to 7.85 % after trim (2 of
+10 outside 4 %), gain 11.87 to 14.84 dB, passband variation 1.15 to 4.52 dB
+and input offset 0.44 to 13.5 mV, while rejection held 45.9 dB below and
+45.5 dB above the band on every sample.

@@ -131,7 +131,7 @@ line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
 pending list. `signoff sim`, which `make run` uses, ends with "Not a sign-off".
 
 Set up and run the main job (the whole filter at the typical corner without mismatch samples,
-a few minutes):
+about half an hour on the extracted section 2, most of it the trim's test-mode transient):
 
     make setup run
 
