@@ -53,8 +53,8 @@ With section 2 extracted
 ------------------------
 
 Since the whole-filter benches simulate section 2's extracted layout, every
-finger of it draws its own mismatch. In ``signoff run signoff/mekband.toml``
-on commit 5edd949 the ten samples read fc 0.07 % to 7.85 % after trim (2 of
-10 outside 4 %), gain 11.87 to 14.84 dB, passband variation 1.15 to 4.52 dB
-and input offset 0.44 to 13.5 mV, while rejection held 45.9 dB below and
-45.5 dB above the band on every sample.
+finger of it draws its own mismatch. In the clean-clone ``.ci/run`` of commit
+90b58ee the ten samples read fc 0.33 % to 19.4 % after trim (3 of 10 outside
+4 %; sample 7 peaks at one section's pole), gain 12.28 to 15.17 dB, passband
+variation 1.17 to 3.25 dB and input offset 0.44 to 13.5 mV, while rejection
+held 48.0 dB below and 46.0 dB above the band on every sample.
