@@ -7,10 +7,10 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: setup python run test pytest signoff cosim layout plots readme clean
+.PHONY: setup python run test pytest signoff cosim layout extract plots readme clean
 
 # ---- build -------------------------------------------------------------------
-setup: python cosim layout
+setup: python cosim extract
 
 python:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -21,10 +21,21 @@ cosim:
 layout:
 	$${PYTHON_EXE:?names the Python with the klayout module} layout/bq_hpn.py
 
+# Magic's extraction of the drawn core, then its parallel fingers merged for
+# the whole-filter benches
+extract: layout
+	$(SIGNOFF) extract signoff/bq_hpn.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/bq_hpn.spice build/extracted/bq_hpn_merged.spice
+
 # ---- main job: the filter at tt, no mismatch samples -------------------------------
+# the two benches run side by side, and their reports follow when both end
 run: setup
-	$(SIGNOFF) sim signoff/mekband.toml function --corner tt
-	$(SIGNOFF) sim signoff/mekband.toml trimmed --corner tt --samples 0
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/mekband.toml function --corner tt > build/run_function.log 2>&1 & pid=$$!; \
+	$(SIGNOFF) sim signoff/mekband.toml trimmed --corner tt --samples 0 > build/run_trimmed.log 2>&1; trimmed=$$?; \
+	wait $$pid; function=$$?; \
+	cat build/run_function.log build/run_trimmed.log; \
+	test $$function -eq 0 && test $$trimmed -eq 0
 
 # ---- tests -----------------------------------------------------------------------------
 test: setup signoff pytest

@@ -7,12 +7,12 @@
 * "mismatched XSPICE/co-simulator input counts"). Run the transient first.
 
 * ---- analog to digital -------------------------------------------------------
-acounter_adc [RST_N TEST OSC CLK] [counter_rst_n counter_test counter_osc counter_clk] counter_adc
+acounter_adc [RST_N TEST RUN OSC CLK] [counter_rst_n counter_test counter_run counter_osc counter_clk] counter_adc
 
 * ---- counter -----------------------------------------------------------------
 * d_cosim takes a vector most significant bit first, as in a Verilog
-* concatenation, so the lists below read {rst_n, test, osc, clk} and {done, count}.
-acounter [counter_rst_n counter_test counter_osc counter_clk]
+* concatenation, so the lists below read {rst_n, test, run, osc, clk} and {done, count}.
+acounter [counter_rst_n counter_test counter_run counter_osc counter_clk]
 + [counter_done counter_q9 counter_q8 counter_q7 counter_q6 counter_q5 counter_q4 counter_q3 counter_q2 counter_q1 counter_q0]
 + counter_vvp
 

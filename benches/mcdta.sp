@@ -31,7 +31,7 @@ Xg111 z11 vg o1 o2 b1q testb vdd 0 ota2 units=20
 Xg112 z11 vg o3 b1a vdd vdd 0 ota units=79
 Xg122 z12 vg o4 b1b vdd vdd 0 ota units=79
 Xgp1  vg z11 z11 btp test vdd 0 ota units=9
-Xgn1  z11 zref osc btn test testb2 smp vdd 0 testpair
+Xgn1  z11 zref osc btn test testb2 smp run vdd 0 testpair
 Xcmp  z11 zref osc test smp ck vdd 0 comp
 Xck   ck vdd ibias n=16
 

@@ -310,6 +310,16 @@ def cycle_peaks(t, y):
     return np.array(times), np.array(heights)
 
 
+def edges(t, y, threshold):
+    """Level at the first point, then (time, new level) at each crossing of threshold."""
+    t, y = _record("t", t, "y", y, strict=False)
+    threshold = _finite("threshold", threshold)
+    high = y > threshold
+    change = np.nonzero(high[1:] != high[:-1])[0]
+    times = t[change] + (threshold - y[change]) * (t[change + 1] - t[change]) / (y[change + 1] - y[change])
+    return int(high[0]), [(float(time), int(high[k + 1])) for time, k in zip(times, change)]
+
+
 def oscillation_frequency(t, y, start):
     """Mean frequency from the rising zero crossings after start."""
     t, y = _record("t", t, "y", y, strict=False)

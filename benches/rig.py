@@ -11,14 +11,23 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
+import measure  # noqa: E402
+
 LEVELS = ["mcdta", "bq_bp", "bq_hpn", "bq_lpn", "mekband"]
 DRAWN = ["bq_hpn"]
 TRIM_T = 27.0
 TRIM_VDD = 1.8
 TEST_RISE = 1e-6
+SAMPLE_MAX = 7e-6
 RAMP = 10e-6
-TEST_END = 96e-6
+TEST_END = 70e-6
 CLOCK_HZ = 10e6
+# 10 MHz with 2.2 ns edges (10 to 90 %), rising through VDD/2 at 51 ns. A
+# pulse source sets four breakpoints a period, after each of which ngspice
+# restarts from a small step: the test-mode transient took five times the
+# time points. This wave sets none, and the bridge takes each edge at the
+# first time point past VDD/2, at most one 20 ns step late.
+CLOCK = "Bclk  clkd 0 v={vdd/2}*(1+tanh(16*sin(2*pi*10meg*(time-51n))))"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 INCLUDE = re.compile(r"^\s*\.include\s+[\"']?([^\"'\s]+)", re.I | re.M)
@@ -84,16 +93,60 @@ def unlisted_levels(levels=LEVELS):
     return [level for level in levels if level.lower() not in listed]
 
 
+def cells_once(path=None):
+    """The cells under test, each subcircuit defined once.
+
+    With --schematic, signoff brings the leaves that a drawn level uses a
+    second time with that level, and ngspice then fails on their parameters.
+    Identical repeats are dropped in a copy in the run folder.
+    """
+    path = path or env("SIGNOFF_NETLIST")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read netlist {path}: {error}") from None
+    kept, seen, block, name = [], {}, None, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and block is None:
+            block, name = [line], words[1].lower()
+            continue
+        if block is not None:
+            block.append(line)
+            if head.startswith(".ends"):
+                if name not in seen:
+                    seen[name] = block
+                    kept += block
+                elif seen[name] != block:
+                    raise BenchError(f"{path}: two different definitions of {name}")
+                block = None
+            continue
+        kept.append(line)
+    if block is not None:
+        raise BenchError(f"{path}: {name} has no .ends")
+    if len(kept) == len(lines):
+        return path
+    copy = os.path.join(env("SIGNOFF_DIR"), "cells_once.spice")
+    with open(copy, "w") as handle:
+        handle.write("\n".join(kept) + "\n")
+    return copy
+
+
 def supply_wave(ramp):
     """The supply source's value: fixed, or a ramp from 0 V over RAMP."""
     return f"pwl(0 0 {RAMP} {{vdd}})" if ramp else "{vdd}"
 
 
-def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None, supply="{vdd}"):
-    """Deck body: the filter, its sources and loads; signal lines drive IIN."""
+def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None, supply="{vdd}", inputs=False):
+    """Deck body: the filter, its sources and loads; signal lines drive IIN.
+
+    counter co-simulates the counter; inputs keeps only its input load.
+    """
     lines = [
         f".include {env('SIGNOFF_HEADER')}",
-        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {cells_once()}",
     ]
     if vdd is not None:
         # the tester's supply, for the edges and bridge thresholds too
@@ -124,17 +177,23 @@ def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None, supp
     lines += [
         "* next stage: conveyor input at 0.80 V",
         "Vload iout 0 0.8",
-        "Xdut  iin iout iref t0 t1 t2 t3 t4 test osc vdd 0 mekband",
+        "Xdut  iin iout iref t0 t1 t2 t3 t4 test osc run vdd 0 mekband",
     ]
+    if counter or inputs:
+        lines += [
+            "* counter inputs",
+            "Rosc  osc OSC 100",
+            "Cosc  OSC 0 20f",
+            "Rrun  run RUN 100",
+            "Crun  RUN 0 20f",
+        ]
     if counter:
         lines += [
             "* counter, clock and reset",
-            "Vclk  clkd 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)",
+            CLOCK,
             "Rclk  clkd CLK 1k",
             "Crst  CLK 0 10f",
             "Vrst  RST_N 0 pwl(0 0 200n 0 202n {vdd})",
-            "Rosc  osc OSC 100",
-            "Cosc  OSC 0 20f",
             ".include counter_cosim.inc",
         ]
         cosim_files()
@@ -301,19 +360,27 @@ def emit(name, value, fmt="{:.4f}"):
 PROBE = "let probe_mv = (v(iin) - v(xdut.vg)) * 1000"
 
 
-def test_mode_run(name, temp, vdd, code=16):
-    """Test-mode transient with the counter: count, done, z1 record, offset probe."""
-    body = netlist([], counter=True, test_pulse=True, vdd=vdd)
+def test_mode_run(name, temp, vdd, code=16, cosim=True):
+    """Test-mode transient: count, done, z1 record, offset probe.
+
+    With cosim the counter runs in the transient. Without it the transient
+    records the counter's inputs and the counter is replayed on them after.
+    """
+    body = netlist([], counter=cosim, inputs=True, test_pulse=True, vdd=vdd)
+    read = TEST_END - 0.1e-6
+    pins = "v(test) v(OSC) v(RUN)"
     bits = " ".join(f"v(COUNT{bit})" for bit in range(10))
     control = alter_lines(code, vdd, temp) + [
-        f"save v(iin) v(xdut.vg) v(xdut.z1) v(DONE) {bits}",
+        "save v(iin) v(xdut.vg) v(xdut.z1) " + (f"v(DONE) {bits}" if cosim else pins),
         f"tran 10n {TEST_END} 0 20n",
         "let probe0 = (v(iin)[0] - v(xdut.vg)[0]) * 1000",
         'echo "probe_mv = $&probe0"',
-        f"meas tran done_v find v(DONE) at={TEST_END - 0.1e-6}",
     ]
-    for bit in range(10):
-        control.append(f"meas tran count{bit}_v find v(COUNT{bit}) at={TEST_END - 0.1e-6}")
+    if cosim:
+        control.append(f"meas tran done_v find v(DONE) at={read}")
+        control += [f"meas tran count{bit}_v find v(COUNT{bit}) at={read}" for bit in range(10)]
+    else:
+        control.append(f"wrdata {name}_pins.txt {pins}")
     control += [
         "let zz = v(xdut.z1) - v(xdut.vg)",
         "linearize zz",
@@ -321,10 +388,48 @@ def test_mode_run(name, temp, vdd, code=16):
     ]
     log = run(name, deck(f"{name}: test mode at {temp} C, {vdd} V", body, control))
     values = figures(log)
-    count, done = read_count(values, vdd)
+    if cosim:
+        count, done = read_count(values, vdd)
+    else:
+        record = measure.read_wrdata(os.path.join(env("SIGNOFF_DIR"), f"{name}_pins.txt"), 6)
+        count, done = replay(name, {"test": record[:, :2], "osc": record[:, 2:4], "run": record[:, 4:]},
+                             vdd, read)
     (probe,) = need(values, "probe_mv")
     return {"count": count, "done": done, "probe_mv": probe,
             "z1_file": os.path.join(env("SIGNOFF_DIR"), f"{name}_z1.txt")}
+
+
+def replay_events(records, vdd, stop):
+    """Edge lines for the replay, in time order: 'time_ns pin level'."""
+    events = []
+    for pin, record in records.items():
+        first, changes = measure.edges(record[:, 0], record[:, 1], vdd / 2)
+        if first:
+            events.append((0.0, pin, 1))
+        events += [(time, pin, level) for time, level in changes if time <= stop]
+    return [f"{time * 1e9:.4f} {pin} {level}" for time, pin, level in sorted(events)]
+
+
+def replay(name, records, vdd, stop, reset=201e-9):
+    """COUNT and DONE of the counter's RTL driven by recorded pin waves at stop."""
+    built = os.path.join(ROOT, "build", "cosim", "counter_replay.vvp")
+    if not os.path.isfile(built):
+        raise BenchError(f"{built} is missing: run make -f rtl/cosim.mk cosim")
+    path = os.path.join(env("SIGNOFF_DIR"), f"{name}_edges.txt")
+    with open(path, "w") as handle:
+        handle.write("\n".join(replay_events(records, vdd, stop)) + "\n")
+    proc = subprocess.run(["vvp", "-n", built, f"+events={path}", f"+stop_ns={stop * 1e9:.4f}",
+                           f"+reset_ns={reset * 1e9:.4f}"], capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(env("SIGNOFF_DIR"), f"{name}_replay.log"), "w") as handle:
+        handle.write(log)
+    values = figures(log)
+    if proc.returncode != 0 or "FATAL" in log:
+        raise BenchError(f"counter replay failed on {name}; see {name}_replay.log")
+    done, count = need(values, "done", "count")
+    if done not in (0, 1) or count != int(count) or not 0 <= count <= 1023:
+        raise BenchError(f"counter replay of {name} reads done {done}, count {count}")
+    return int(count), bool(done)
 
 
 def logic_level(name, level, vdd):
@@ -363,10 +468,11 @@ def settle_cycles(path=os.path.join(ROOT, "rtl", "counter.sv")):
 
 def count_reach(settle_cycles):
     """Largest COUNT that the window of a test-mode run can hold with DONE high."""
-    # TEST's two synchroniser flops, the settle timer, one oscillation period
-    # at the slowest trimmable fc (0.81 MHz) before the first counted edge
+    # the longest sample phase (ss, -40 C), run's two synchroniser flops, the
+    # settle timer, one oscillation period at the slowest trimmable fc
+    # (0.81 MHz) before the first counted edge
     clock = 1 / CLOCK_HZ
-    start = TEST_RISE + (2 + settle_cycles) * clock + 1 / 0.81e6
+    start = TEST_RISE + SAMPLE_MAX + (2 + settle_cycles) * clock + 1 / 0.81e6
     return int((TEST_END - 0.1e-6 - start) / clock) - 2
 
 
@@ -374,7 +480,7 @@ def trim():
     """The tester procedure at 27 C and 1.8 V on this sample: returns code and probe."""
     from tester import trim as tester
 
-    result = test_mode_run("trim", TRIM_T, TRIM_VDD)
+    result = test_mode_run("trim", TRIM_T, TRIM_VDD, cosim=False)
     code = tester.procedure(result["count"], result["done"])
     return code, result
 

@@ -1,7 +1,6 @@
 # ==============================================================================
 # testmode.py    test-mode start-up cases on section 1 with the counter
 # ==============================================================================
-import multiprocessing
 import os
 import sys
 
@@ -13,6 +12,9 @@ RESET_LATE = rig.RAMP + 0.2e-6
 RESET_EARLY = 0.2e-6
 EDGE = 5e-9
 WINDOW = rig.TEST_END - rig.TEST_RISE
+# the power-on reset holds the sample phase back for up to 29 us after the
+# ramp (ss, -40 C)
+POWER_ON = 30e-6
 
 # case: supply ramp, TEST edges (time, level), counter reset, offset at comp's input
 CASES = {
@@ -44,14 +46,14 @@ def test_wave(edges, ramp=False):
     return "pwl(" + " ".join(f"{t:.9g} {'{vdd}' if v else 0}" for t, v in points) + ")"
 
 
-def timer_start(case):
-    """When the counter's settle timer starts: the later of reset and the last TEST rise."""
+def test_start(case):
+    """When test mode starts for the counter: the later of reset and the last TEST rise."""
     rises = [time for time, level in case["test"] if level]
     return max(case["reset"], max(rises))
 
 
 def stop_time(case):
-    return timer_start(case) + WINDOW
+    return test_start(case) + WINDOW + (POWER_ON if case["ramp"] else 0.0)
 
 
 # ---- counter outputs ------------------------------------------------------------
@@ -67,7 +69,7 @@ def netlist(case):
     vdd = rig.supply_wave(case["ramp"])
     lines = [
         f".include {rig.env('SIGNOFF_HEADER')}",
-        f".include {rig.env('SIGNOFF_NETLIST')}",
+        f".include {rig.cells_once()}",
         f".include {rig.ROOT}/levels/mcdta.spice",
         f".include {rig.ROOT}/levels/bq_bp.spice",
         "* supply, reference current, trim 16, TEST",
@@ -91,7 +93,7 @@ def netlist(case):
         "* outputs of sections 2 and 3 into a diode-like 0.6 V",
         "Vrest rest 0 0.6",
         "Xref  vg vr vdd 0 vref",
-        "Xs1   iin s12 z1 zref vg osc test testb sample b1a b1b b1q btp btn c1a c1b vdd 0 bq_bp",
+        "Xs1   iin s12 z1 zref vg osc test testb sample run b1a b1b b1q btp btn c1a c1b vdd 0 bq_bp",
         "* section 2's input: its first cdi, outputs held at 0.80 V",
         "Xload s12 nload zload zcload vg c2a vdd 0 cdi",
         "Vzl   zload 0 0.8",
@@ -103,49 +105,54 @@ def netlist(case):
         "Cw1   vg 0 150f",
         "Cw2   s12 0 40f",
         "Cw4   iin 0 60f",
-        "* counter, clock and reset",
-        "Vclk  clkd 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)",
-        "Rclk  clkd CLK 1k",
-        "Crst  CLK 0 10f",
-        f"Vrst  RST_N 0 pwl(0 0 {case['reset']} 0 {case['reset'] + 2e-9} {{vdd}})",
+        "* counter inputs",
         "Rosc  osc OSC 100",
         "Cosc  OSC 0 20f",
-        ".include counter_cosim.inc",
+        "Rrun  run RUN 100",
+        "Crun  RUN 0 20f",
     ]
     return lines
 
 
 def run_case(name, base):
-    """One case in its own folder under base; returns done, count and the start-up."""
+    """One case in its own folder under base; returns done, count and the start-up.
+
+    The transient records the counter's inputs, and the counter's RTL is
+    replayed on them, as the counter only listens to the analog blocks.
+    """
     case = CASES[name]
     folder = os.path.join(base, name)
     os.makedirs(folder, exist_ok=True)
     os.environ["SIGNOFF_DIR"] = folder
-    rig.cosim_files()
 
     vdd = rig.corner()["vdd"]
     stop = stop_time(case)
     read = stop - 0.1e-6
-    bits = " ".join(f"v(COUNT{bit})" for bit in range(10))
+    pins = "v(test) v(OSC) v(RUN)"
     control = [
-        f"save v(z1) v(vg) v(DONE) {bits}",
+        f"save v(z1) v(vg) {pins}",
         f"tran 10n {stop} 0 20n",
-        f"meas tran done_v find v(DONE) at={read}",
+        f"wrdata {name}_pins.txt {pins}",
+        "let zz = v(z1) - v(vg)", "linearize zz", f"wrdata {name}_z1.txt zz",
     ]
-    control += [f"meas tran count{bit}_v find v(COUNT{bit}) at={read}" for bit in range(10)]
-    control += ["let zz = v(z1) - v(vg)", "linearize zz", f"wrdata {name}_z1.txt zz"]
-    log = rig.run(name, rig.deck(f"testmode {name}", netlist(case), control))
-    values = rig.figures(log)
-    count, done = rig.read_count(values, vdd)
+    rig.run(name, rig.deck(f"testmode {name}", netlist(case), control))
+    record = measure.read_wrdata(os.path.join(folder, f"{name}_pins.txt"), 6)
+    pins = {"test": record[:, :2], "osc": record[:, 2:4], "run": record[:, 4:]}
+    count, done = rig.replay(name, pins, vdd, read, reset=case["reset"] + 1e-9)
 
+    # start-up from the test start, and from the end of the sample phase
+    # (run high), which the counter's timer must cover
     record = measure.read_wrdata(os.path.join(folder, f"{name}_z1.txt"), 2)
-    start = timer_start(case)
+    start = test_start(case)
+    ready = after_run = None
     try:
         ready = measure.settling_time(record[:, 0], record[:, 1], start)
+        rises = [time for time, level in measure.edges(pins["run"][:, 0], pins["run"][:, 1], vdd / 2)[1] if level]
+        if rises:
+            after_run = start + ready - rises[-1]
     except ValueError as error:
         print(f"{name}: no settled oscillation: {error}", file=sys.stderr)
-        ready = None
-    return {"done": done, "count": count, "ready": ready}
+    return {"done": done, "count": count, "ready": ready, "after_run": after_run}
 
 
 # ---- bench ---------------------------------------------------------------------------
@@ -162,10 +169,11 @@ def whole_filter_fc(corner):
 def body():
     corner = rig.corner()
     fc = whole_filter_fc(corner)
-    with multiprocessing.get_context("fork").Pool(2) as pool:
-        base = rig.env("SIGNOFF_DIR")
-        pending = {name: pool.apply_async(run_case, (name, base)) for name in CASES}
-        results = {name: job.get() for name, job in pending.items()}
+    base = rig.env("SIGNOFF_DIR")
+    try:
+        results = {name: run_case(name, base) for name in CASES}
+    finally:
+        os.environ["SIGNOFF_DIR"] = base
 
     rig.emit("fc_mhz", fc / 1e6, "{:.5f}")
     for name, result in results.items():
@@ -173,6 +181,8 @@ def body():
         rig.emit(f"{name}_count", result["count"], "{:d}")
         if result["ready"] is not None:
             rig.emit(f"{name}_ready_us", result["ready"] * 1e6)
+        if result["after_run"] is not None:
+            rig.emit(f"{name}_settled_after_run_us", result["after_run"] * 1e6)
         if not result["done"]:
             continue
         try:

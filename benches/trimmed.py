@@ -16,17 +16,20 @@ def body():
     corner = rig.corner()
     code, first = rig.trim()
 
-    # trim point first, then the corner, in one session on one sample
+    # trim point first, then the corner, in one session on one sample; at
+    # 27 C and 1.8 V the corner's sweep serves for both
+    at_point = (corner["vdd"], corner["temp"]) == (rig.TRIM_VDD, rig.TRIM_T)
     lines = rig.netlist(["Iac   ret iin dc 0 ac 1"])
     control = rig.probe_control()
     control += rig.alter_lines(code, rig.TRIM_VDD, rig.TRIM_T)
-    control += ["ac dec 100 100k 10meg", "let gain = db(i(vload))", "wrdata trimmed_point_ac.txt gain"]
-    control += rig.alter_lines(code, corner["vdd"], corner["temp"])
+    if not at_point:
+        control += ["ac dec 100 100k 10meg", "let gain = db(i(vload))", "wrdata trimmed_point_ac.txt gain"]
+        control += rig.alter_lines(code, corner["vdd"], corner["temp"])
     control += ["ac dec 100 1k 30meg", "let gain = db(i(vload))", "wrdata trimmed_ac.txt gain"]
     log = rig.run("trimmed", rig.deck("trimmed: AC after trim", lines, control))
     rig.check_probe(first["probe_mv"], rig.figures(log))
 
-    freq, gain = response("trimmed_point_ac.txt")
+    freq, gain = response("trimmed_ac.txt" if at_point else "trimmed_point_ac.txt")
     fc_point = measure.centre_frequency(freq, gain)
     freq, gain = response("trimmed_ac.txt")
     fc = measure.centre_frequency(freq, gain)

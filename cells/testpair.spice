@@ -11,7 +11,7 @@
 * reset, so TEST may be high at power-up. Then zref is held, a 0.5 us kick
 * pulls z down and the relay runs. Timers are currents into grounded MIMs.
 
-.subckt testpair z zref osc ib test testb sample vdd vss
+.subckt testpair z zref osc ib test testb sample run vdd vss
 
 * ---- bias: on in test mode and during the power-on reset ---------------------
 XMb   ib    ib    vss vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    as=0.58  ad=0.58  ps=4.58 pd=4.58
@@ -50,11 +50,11 @@ XMsc  cs    pq    vdd vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=8    as=0.29  ad
 XMsr  cs    rs    vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XCs   cs    vss   sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
 
-* testb (damping on) = not cs, sd (sample done) = cs
+* testb (damping on) = not cs, run (sample done, to the counter) = cs
 XMt1p testb cs    vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMt1n testb cs    vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XMt2p sd    testb vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
-XMt2n sd    testb vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMt2p run   testb vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
+XMt2n run   testb vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * sample = and(test, testb)
 XMs1p sn    test  vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
@@ -71,10 +71,10 @@ XCk   c     vss   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XMc1p cb    c     vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMc1n cb    c     vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* k = and(sd, cb)
-XMk1p kb    sd    vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
+* k = and(run, cb)
+XMk1p kb    run   vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMk2p kb    cb    vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
-XMk1n kb    sd    k1  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMk1n kb    run   k1  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMk2n k1    cb    vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMk3p k     kb    vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMk3n k     kb    vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -84,12 +84,12 @@ XMk3n k     kb    vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad
 XMks  z     k     kx  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMki  kx    ib    vss vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    as=0.58  ad=0.58  ps=4.58 pd=4.58 m=6 mult=6
 
-* ---- relay: ib pushed while osc is high, pulled while it is low, after sd ---------
-* gp = nand(osc, sd)
+* ---- relay: ib pushed while osc is high, pulled while it is low, after run ---------
+* gp = nand(osc, run)
 XMg1p gp    osc   vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
-XMg2p gp    sd    vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
+XMg2p gp    run   vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMg1n gp    osc   g1  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XMg2n g1    sd    vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMg2n g1    run   vss vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * gn = nor(osc, testb)
 XMh1p h1    osc   vdd vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.35 as=0.29  ad=0.29  ps=2.58 pd=2.58

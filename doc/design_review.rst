@@ -73,8 +73,8 @@ datasheet and in ``signoff/pending``.
      - serious
      - A window opened by 16 settling cycles counted an oscillation that was
        still growing, which took the count error to 1.65 %.
-     - The counter waits on a timer after TEST (450 CLK periods since the
-       sample phase of DR-12), then counts 32 cycles.
+     - The counter waits on a timer, then counts 32 cycles. The timer runs
+       200 CLK periods from the end of the sample phase of DR-12 (DR-25).
      - ``rtl/counter.sv``; ``count`` at every corner. The counter's own
        self-checking bench is not built yet (listed in ``signoff/pending``).
    * - DR-8
@@ -187,7 +187,7 @@ The test-mode change of section 3 was reviewed on its own at the same time.
      - ``testmode`` cases power_ramp, retest and late_test (own rows on DONE
        and the count error at every corner). Section 1 no longer locks into
        a limit cycle after the supply ramp (failure note "Section 1 locked
-       into a limit cycle after power-up"). The ``function`` row
+       into a limit cycle after power-up"). The ``overload`` row
        power_up_idle ramps the supply in normal mode and is open for
        sections 2 and 3.
    * - DR-13
@@ -233,3 +233,93 @@ The test-mode change of section 3 was reviewed on its own at the same time.
      - The trim point itself is judged, and the comparator is faster with
        less hysteresis.
      - ``trimmed`` prints fc_point_error_pct (own row trim_point).
+
+5. Review after the corners work
+================================
+
+The landed design was read and measured again after the corners work: the
+cells, the failure notes, a clean-clone CI run, the extracted ``bq_hpn``, the
+ideal cascade's section sensitivities and one overload transient of the whole
+filter at tt. A further reviewer then read the fixes proposed for these
+findings (DR-23 to DR-27). Rows marked open are listed in ``signoff/pending``
+or wait for later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-18
+     - serious
+     - After a 10 us supply ramp, and after a 1 MHz burst of twice full
+       scale, sections 2 and 3 lock into a rail-to-rail limit cycle
+       (IOUT about 41 uA off its DC value at tt).
+     - Open. The damping path must survive overload and draw nothing in
+       normal operation.
+     - ``overload`` row power_up_idle (open), and a burst row to come.
+   * - DR-19
+     - serious
+     - Sections do not track under mismatch: 3 of 10 samples put fc outside
+       4 % after trim. One OTA's Gm spreads 2.45 % and the input cell's
+       n-to-z gain 1.65 to 2.1 %.
+     - Open. Every mirror in the omega0 path sized for 0.4 %.
+     - ``trimmed`` mismatch rows (open).
+   * - DR-20
+     - moderate
+     - At ff, 85 C, 1.62 V the block benches of ``cdi`` and ``cdin`` lose
+       regulation while the whole filter holds.
+     - Open.
+     - Crossing reruns in ``doc/crossings.rst`` (listed in
+       ``signoff/pending``).
+   * - DR-21
+     - serious
+     - CI took 115 min on 8 cores against 30, because one whole-filter
+       test-mode transient took 31 min with the drawn core (every finger
+       its own device) and CI runs twenty of them.
+     - Whole-filter benches simulate the extraction with parallel fingers
+       merged (``layout/merge_fingers.py``, signoff's ``extracted`` key).
+       The test-mode window is 70 us (DR-25), and the bench clock has no
+       breakpoints. See ``doc/failures/ci-time.rst``.
+     - The clean-clone CI time, in the closing record of each landing.
+   * - DR-22
+     - minor
+     - Thin margins: THD 0.979 % at ss_cold, phase margin 46.4 deg at
+       ff_hot, comparator delay 29.5 ns.
+     - Open.
+     - ``thd``, ``loop`` and ``comp`` at every corner.
+   * - DR-23
+     - serious
+     - A passive clamp on z cannot serve DR-18, and a class-A range that
+       covers the saturated OTAs costs 0.6 to 1 mW.
+     - Only fixes that draw nothing in normal operation are pursued.
+     - power_up_idle, gm_rz, thd.
+   * - DR-24
+     - serious
+     - The OTA tails follow the code, so a large-signal row judged at code
+       16 alone misses dies that need code 31.
+     - The overload row runs at code 31.
+     - The overload row, to come.
+   * - DR-25
+     - serious
+     - The counter's timer could not simply be cut: with TEST high through
+       the supply ramp the sample phase alone lasts up to 29 us.
+     - ``testpair`` brings out ``run``, high once the sample phase is over.
+       The counter's 200-clock timer starts on it, so the window no longer
+       waits for the longest sample phase.
+     - ``testmode`` power_ramp and late_test, ``count`` (test_count,
+       test_startup) at every corner.
+   * - DR-26
+     - moderate
+     - Feedback brought into z without a mirror leaves the Z-copy without
+       it, and low-side rejection falls to 14.9 dB.
+     - Copies go into zc as well.
+     - rejection_low.
+   * - DR-27
+     - moderate
+     - The overload bursts exceed what IIN's own terminal takes.
+     - Clipping at IIN is allowed during the burst. The row judges recovery.
+     - The overload row, to come.

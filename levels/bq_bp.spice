@@ -5,7 +5,7 @@
 * edge, then g11 off (en = testb) and the relay current of testpair once the
 * sample phase is over.
 
-.subckt bq_bp in out z1 zref vg osc test testb sample b1a b1b b1q btp btn c1a c1b vdd vss
+.subckt bq_bp in out z1 zref vg osc test testb sample run b1a b1b b1q btp btn c1a c1b vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
 * sinkn and leg keep n1 regulated when g22 and g11 are driven out of their
@@ -26,7 +26,7 @@ XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=131.78 l=131.78
 
 * ---- test mode ---------------------------------------------------------------
 Xgp   vg z1 z1 btp test vdd vss ota units=9
-Xgn   z1 zref osc btn test testb sample vdd vss testpair
+Xgn   z1 zref osc btn test testb sample run vdd vss testpair
 
 * ---- estimated wire loads ------------------------------------------------------
 Cw1   z1 vss 60f

@@ -2,7 +2,7 @@
 * mekband.spice    analog top: bias, reference, three sections, comparator
 * ==============================================================================
 
-.subckt mekband iin iout iref t0 t1 t2 t3 t4 test osc vdd vss
+.subckt mekband iin iout iref t0 t1 t2 t3 t4 test osc run vdd vss
 
 * ---- bias and reference --------------------------------------------------------
 Xbank iref t0 t1 t2 t3 t4 b1a b1b b1q b2a b2b b2q b2z b3a b3b b3q btp btn
@@ -10,7 +10,7 @@ Xbank iref t0 t1 t2 t3 t4 b1a b1b b1q b2a b2b b2q b2z b3a b3b b3q btp btn
 Xref  vg vr vdd vss vref
 
 * ---- filter ----------------------------------------------------------------------
-Xs1   iin s12 z1 zref vg osc test testb sample b1a b1b b1q btp btn c1a c1b vdd vss bq_bp
+Xs1   iin s12 z1 zref vg osc test testb sample run b1a b1b b1q btp btn c1a c1b vdd vss bq_bp
 Xs2   s12 s23 vg b2a b2b b2q b2z c2a c2b vdd vss bq_hpn
 Xs3   s23 iout vg b3a b3b b3q c3a c3b f1 f2 vdd vss bq_lpn
 

@@ -6,6 +6,7 @@
 ROOT     := $(CURDIR)
 OUT      := build/cosim
 SOURCES  := rtl/counter.sv rtl/counter_cosim.sv
+REPLAY   := rtl/counter.sv tb/counter_replay.sv
 IVERILOG ?= iverilog
 NGSPICE  ?= ngspice
 
@@ -23,10 +24,14 @@ endif
 
 # ---- Icarus ------------------------------------------------------------------
 
-cosim: $(OUT)/counter_cosim.vvp $(INCLUDES)
+cosim: $(OUT)/counter_cosim.vvp $(OUT)/counter_replay.vvp $(INCLUDES)
 
 $(OUT)/counter_cosim.vvp: $(SOURCES) | $(OUT)
 	$(IVERILOG) -g2012 -Wall -s counter_cosim -o $@ $(SOURCES)
+
+# the counter replayed on the edges of a test-mode record without it
+$(OUT)/counter_replay.vvp: $(REPLAY) | $(OUT)
+	$(IVERILOG) -g2012 -Wall -s counter_replay -o $@ $(REPLAY)
 
 $(OUT)/counter_cosim.inc: benches/counter_cosim.inc | $(OUT)
 	sed 's#\$$ROOT\b#$(ROOT)#g; s#\$${ROOT}#$(ROOT)#g' $< > $@

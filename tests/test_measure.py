@@ -491,3 +491,32 @@ def test_no_oscillation_fails():
         measure.cycle_peaks(t, 1e-3 * np.ones_like(t))
     with pytest.raises(ValueError):
         measure.oscillation_frequency(t, np.sin(2 * np.pi * 1e6 * t), 29.5e-6)
+
+
+# ---- threshold edges ---------------------------------------------------------
+
+def test_edges_known_times_and_directions():
+    t = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    y = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    first, changes = measure.edges(t, y, 0.9)
+    assert first == 0
+    assert [level for _, level in changes] == [1, 0]
+    assert changes[0][0] == pytest.approx(0.5e-6)
+    assert changes[1][0] == pytest.approx(2.5e-6)
+
+
+def test_edges_interpolate_at_the_threshold_not_the_midpoint():
+    t = np.array([0.0, 1e-6])
+    first, changes = measure.edges(t, np.array([0.0, 1.8]), 0.45)
+    assert changes[0][0] == pytest.approx(0.25e-6)
+    first, changes = measure.edges(t, np.array([1.8, 0.0]), 0.45)
+    assert first == 1 and changes == [(pytest.approx(0.75e-6), 0)]
+
+
+def test_edges_garbled_input_fails():
+    with pytest.raises(ValueError):
+        measure.edges([0.0, 1e-6], [0.0, float("nan")], 0.9)
+    with pytest.raises(ValueError):
+        measure.edges([0.0], [0.0], 0.9)
+    with pytest.raises(ValueError):
+        measure.edges([0.0, 1e-6], [0.0, 1.8], None)

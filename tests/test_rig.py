@@ -2,6 +2,7 @@
 # test_rig.py    log checks and counter readout of the bench rig
 # ==============================================================================
 
+import numpy as np
 import pytest
 
 from benches import rig
@@ -84,9 +85,9 @@ def test_window_holds_the_trim_range():
 
 
 def test_window_reach_known_answer_and_direction(monkeypatch):
-    # 1 us + 322 clocks + 1.235 us = 34.43 us; (83.9 - 34.43) us / 100 ns = 494
+    # 1 us + 7 us + 322 clocks + 1.235 us = 41.43 us; (83.9 - 41.43) us / 100 ns = 424
     monkeypatch.setattr(rig, "TEST_END", 84e-6)
-    assert rig.count_reach(320) == pytest.approx(492, abs=1)
+    assert rig.count_reach(320) == pytest.approx(422, abs=1)
     assert rig.count_reach(400) == rig.count_reach(320) - 80
 
 
@@ -213,3 +214,109 @@ def test_unlisted_levels_need_the_netlist(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(rig.BenchError, match="SIGNOFF_NETLIST"):
         rig.unlisted_levels()
+
+
+# ---- counter replay ----------------------------------------------------------------
+
+def square(start, period, stop, vdd=1.8, edge=2e-9):
+    """Record (time, volts) of a square wave from start, high for half the period."""
+    points, time = [(0.0, 0.0)], start
+    while time + period <= stop:
+        half = period / 2
+        points += [(time, 0.0), (time + edge, vdd), (time + half, vdd), (time + half + edge, 0.0)]
+        time += period
+    points.append((stop, 0.0))
+    return np.array(points)
+
+
+def step(at, stop, vdd=1.8, edge=5e-9):
+    return np.array([(0.0, 0.0), (at, 0.0), (at + edge, vdd), (stop, vdd)])
+
+
+def records(period, stop=69.9e-6):
+    return {"test": step(1e-6, stop), "run": step(5.5e-6, stop), "osc": square(6.3e-6, period, stop)}
+
+
+def test_replay_events_in_time_order_and_cut_at_stop():
+    lines = rig.replay_events(records(1e-6, 20e-6), 1.8, 8e-6)
+    times = [float(line.split()[0]) for line in lines]
+    assert times == sorted(times)
+    assert lines[0] == "1002.5000 test 1"
+    assert lines[1] == "5502.5000 run 1"
+    assert max(times) <= 8000
+    assert {line.split()[1] for line in lines} == {"test", "run", "osc"}
+
+
+def test_replay_events_pin_high_from_the_start():
+    high = {"osc": np.array([(0.0, 1.8), (1e-6, 1.8), (1.002e-6, 0.0), (2e-6, 0.0)])}
+    assert rig.replay_events(high, 1.8, 2e-6) == ["0.0000 osc 1", "1001.0000 osc 0"]
+
+
+@pytest.mark.parametrize("period, expected", [(1e-6, 320), (1.25e-6, 400), (0.8e-6, 256)])
+def test_replay_counts_clock_periods_over_32_cycles(tmp_path, monkeypatch, period, expected):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stop = 69.9e-6 if period < 1.2e-6 else 80e-6
+    count, done = rig.replay("known", records(period, stop), 1.8, stop)
+    assert done is True
+    assert count == pytest.approx(expected, abs=1)
+
+
+def test_replay_without_oscillation_has_no_done(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    quiet = {"test": step(1e-6, 69.9e-6), "run": step(5.5e-6, 69.9e-6)}
+    assert rig.replay("quiet", quiet, 1.8, 69.9e-6) == (0, False)
+
+
+def test_replay_without_run_never_counts(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    held = records(1e-6)
+    held["run"] = np.array([(0.0, 0.0), (69.9e-6, 0.0)])
+    assert rig.replay("held", held, 1.8, 69.9e-6) == (0, False)
+
+
+def test_replay_garbled_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError):
+        rig.replay("garbled", {"osc": np.array([(0.0, 0.0), (1e-6, float("nan"))])}, 1.8, 2e-6)
+    with pytest.raises(rig.BenchError, match="replay failed"):
+        rig.replay("unknown", {"clk": step(1e-6, 2e-6)}, 1.8, 2e-6)
+
+
+# ---- cells defined once ------------------------------------------------------------
+
+LEAF = """.subckt leaf a b w=1
+.param half = {w/2}
+R1 a b {half}
+.ends leaf
+"""
+
+
+def test_cells_once_keeps_a_netlist_without_repeats(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n" + LEAF)
+    assert rig.cells_once(str(path)) == str(path)
+
+
+def test_cells_once_drops_an_identical_repeat(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n" + LEAF + "* level\n" + LEAF + ".subckt top a\nX1 a 0 leaf\n.ends top\n")
+    once = rig.cells_once(str(path))
+    assert once != str(path)
+    text = open(once).read()
+    assert text.count(".subckt leaf") == 1
+    assert ".subckt top" in text and "* level" in text
+
+
+def test_cells_once_refuses_two_different_definitions(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = tmp_path / "cells.spice"
+    path.write_text(LEAF + LEAF.replace("w/2", "w/3"))
+    with pytest.raises(rig.BenchError, match="two different definitions of leaf"):
+        rig.cells_once(str(path))
+    path.write_text(LEAF + ".subckt open a b\nR1 a b 1\n")
+    with pytest.raises(rig.BenchError, match="no .ends"):
+        rig.cells_once(str(path))
+    with pytest.raises(rig.BenchError, match="cannot read"):
+        rig.cells_once(str(tmp_path / "missing.spice"))

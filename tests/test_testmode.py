@@ -91,15 +91,22 @@ def test_test_wave_bad_edges(edges):
         testmode.test_wave(edges)
 
 
-def test_timer_start_takes_later_of_reset_and_last_rise():
-    assert testmode.timer_start({"test": [(0.0, 1)], "reset": 10.2e-6}) == pytest.approx(10.2e-6)
-    assert testmode.timer_start({"test": [(1e-6, 1), (20e-6, 0), (21e-6, 1)], "reset": 0.2e-6}) == pytest.approx(21e-6)
-    assert testmode.timer_start({"test": [(20e-6, 1)], "reset": 10.2e-6}) == pytest.approx(20e-6)
+def test_test_start_takes_later_of_reset_and_last_rise():
+    assert testmode.test_start({"test": [(0.0, 1)], "reset": 10.2e-6}) == pytest.approx(10.2e-6)
+    assert testmode.test_start({"test": [(1e-6, 1), (20e-6, 0), (21e-6, 1)], "reset": 0.2e-6}) == pytest.approx(21e-6)
+    assert testmode.test_start({"test": [(20e-6, 1)], "reset": 10.2e-6}) == pytest.approx(20e-6)
+
+
+def test_stop_time_waits_for_the_power_on_reset_after_a_ramp():
+    steady = {"ramp": False, "test": [(1e-6, 1)], "reset": 0.2e-6}
+    ramped = {"ramp": True, "test": [(1e-6, 1)], "reset": 0.2e-6}
+    assert testmode.stop_time(steady) == pytest.approx(1e-6 + testmode.WINDOW)
+    assert testmode.stop_time(ramped) - testmode.stop_time(steady) == pytest.approx(testmode.POWER_ON)
 
 
 def test_every_case_has_its_fields():
     for name, case in testmode.CASES.items():
         assert set(case) == {"ramp", "test", "reset", "offset"}, name
-        assert testmode.stop_time(case) > testmode.timer_start(case)
+        assert testmode.stop_time(case) > testmode.test_start(case)
     offsets = sorted(case["offset"] for case in testmode.CASES.values())
     assert offsets[0] == pytest.approx(-0.025) and offsets[-1] == pytest.approx(0.025)
