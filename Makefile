@@ -40,7 +40,10 @@ run: setup
 # ---- tests -----------------------------------------------------------------------------
 test: setup signoff pytest
 
+# build/shared_runs holds runs that several benches share (benches/shared.py);
+# each sign-off starts without it
 signoff:
+	@rm -rf build/shared_runs
 	@for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -1,7 +1,6 @@
 # ==============================================================================
 # count.py    test-mode count against the untrimmed AC centre frequency
 # ==============================================================================
-import os
 
 import rig
 import measure
@@ -17,16 +16,11 @@ def body():
     record = measure.read_wrdata(result["z1_file"], 2)
     t, z1 = record[:, 0], record[:, 1]
     startup = measure.settling_time(t, z1, rig.TEST_RISE)
-    f_osc = measure.oscillation_frequency(t, z1, rig.TEST_END - 20e-6)
+    f_osc = measure.oscillation_frequency(t, z1, result["end"] - 20e-6)
     rig.emit("startup_us", startup * 1e6)
     rig.emit("f_osc_mhz", f_osc / 1e6, "{:.5f}")
 
-    lines = rig.netlist(["Iac   ret iin dc 0 ac 1"])
-    control = rig.alter_lines(16, corner["vdd"], corner["temp"])
-    control += ["ac dec 100 100k 10meg", "let gain = db(i(vload))", "wrdata count_ac.txt gain"]
-    rig.run("count_ac", rig.deck("count: AC at code 16", lines, control))
-    data = measure.read_wrdata(os.path.join(rig.env("SIGNOFF_DIR"), "count_ac.txt"), 2)
-    fc = measure.centre_frequency(data[:, 0], data[:, 1])
+    fc = rig.fc_code16(corner)
     rig.emit("fc_mhz", fc / 1e6, "{:.5f}")
     rig.emit("k_ratio", fc / f_osc, "{:.5f}")
 

@@ -7,7 +7,7 @@
 * "mismatched XSPICE/co-simulator input counts"). Run the transient first.
 
 * ---- analog to digital -------------------------------------------------------
-acounter_adc [RST_N TEST RUN OSC CLK] [counter_rst_n counter_test counter_run counter_osc counter_clk] counter_adc
+acounter_adc [rst_n test run_ctr osc_ctr clk] [counter_rst_n counter_test counter_run counter_osc counter_clk] counter_adc
 
 * ---- counter -----------------------------------------------------------------
 * d_cosim takes a vector most significant bit first, as in a Verilog
@@ -18,7 +18,7 @@ acounter [counter_rst_n counter_test counter_run counter_osc counter_clk]
 
 * ---- digital to analog -------------------------------------------------------
 acounter_dac [counter_done counter_q9 counter_q8 counter_q7 counter_q6 counter_q5 counter_q4 counter_q3 counter_q2 counter_q1 counter_q0]
-+ [DONE COUNT9 COUNT8 COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0] counter_dac
++ [done count9 count8 count7 count6 count5 count4 count3 count2 count1 count0] counter_dac
 
 * ---- models ------------------------------------------------------------------
 * XSPICE devices make ngspice lower trtol from 7 to 1 for the whole circuit,

@@ -12,6 +12,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
 import measure  # noqa: E402
+import session  # noqa: E402
+import shared  # noqa: E402
 
 LEVELS = ["mcdta", "bq_bp", "bq_hpn", "bq_lpn", "mekband"]
 DRAWN = ["bq_hpn"]
@@ -22,6 +24,13 @@ SAMPLE_MAX = 7e-6
 RAMP = 10e-6
 TEST_END = 70e-6
 CLOCK_HZ = 10e6
+# a test-mode transient pauses every CHECK_STEP from the earliest time the
+# counter can be DONE, and ends at the first pause with DONE high
+CHECK_STEP = 1e-6
+PERIODS = 32
+F_OSC_MAX = 1.4e6
+# runs that several benches share, made once per identical deck
+SHARED = os.path.join(ROOT, "build", "shared_runs")
 # 10 MHz with 2.2 ns edges (10 to 90 %), rising through VDD/2 at 51 ns. A
 # pulse source sets four breakpoints a period, after each of which ngspice
 # restarts from a small step: the test-mode transient took five times the
@@ -139,15 +148,19 @@ def supply_wave(ramp):
     return f"pwl(0 0 {RAMP} {{vdd}})" if ramp else "{vdd}"
 
 
-def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None, supply="{vdd}", inputs=False):
+def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None, supply="{vdd}", inputs=False,
+            start=True):
     """Deck body: the filter, its sources and loads; signal lines drive IIN.
 
-    counter co-simulates the counter; inputs keeps only its input load.
+    counter co-simulates the counter; inputs keeps only its input load. With
+    a steady supply and start, the operating point starts from the nodeset.
     """
     lines = [
         f".include {env('SIGNOFF_HEADER')}",
         f".include {cells_once()}",
     ]
+    if start and supply == "{vdd}":
+        lines.append(f".include {nodeset()}")
     if vdd is not None:
         # the tester's supply, for the edges and bridge thresholds too
         lines.append(f".param vdd={vdd}")
@@ -182,18 +195,18 @@ def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None, supp
     if counter or inputs:
         lines += [
             "* counter inputs",
-            "Rosc  osc OSC 100",
-            "Cosc  OSC 0 20f",
-            "Rrun  run RUN 100",
-            "Crun  RUN 0 20f",
+            "Rosc  osc osc_ctr 100",
+            "Cosc  osc_ctr 0 20f",
+            "Rrun  run run_ctr 100",
+            "Crun  run_ctr 0 20f",
         ]
     if counter:
         lines += [
             "* counter, clock and reset",
             CLOCK,
-            "Rclk  clkd CLK 1k",
-            "Crst  CLK 0 10f",
-            "Vrst  RST_N 0 pwl(0 0 200n 0 202n {vdd})",
+            "Rclk  clkd clk 1k",
+            "Crst  clk 0 10f",
+            "Vrst  rst_n 0 pwl(0 0 200n 0 202n {vdd})",
             ".include counter_cosim.inc",
         ]
         cosim_files()
@@ -290,6 +303,84 @@ def deck(title, body, control):
     return "\n".join(text)
 
 
+def circuit(title, body):
+    """A deck without a control section, for a Session."""
+    return "\n".join([f"* {title}"] + body + [".end", ""])
+
+
+# ---- shared runs -----------------------------------------------------------------
+
+RAW_VARIABLE = re.compile(r"^\s*\d+\s+(\S+)\s+\S+\s*$")
+
+
+def raw_operating_point(path):
+    """{name: value} of an ASCII raw file holding one operating point."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read operating point {path}: {error}") from None
+    try:
+        names = [RAW_VARIABLE.match(line).group(1)
+                 for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
+        values = lines[lines.index("Values:") + 1:]
+        numbers = [float(values[0].split()[1])] + [float(line) for line in values[1:len(names)]]
+    except (ValueError, IndexError, AttributeError):
+        raise BenchError(f"{path} is not an ASCII raw file of one operating point") from None
+    if len(numbers) != len(names) or not all(map(math.isfinite, numbers)):
+        raise BenchError(f"{path}: {len(names)} names and {len(numbers)} finite values")
+    return dict(zip(names, numbers))
+
+
+def nodeset_lines(point):
+    """.nodeset lines for the circuit's own nodes; a device's inner nodes are left out."""
+    return [f".nodeset {name}={value:.9g}" for name, value in point.items()
+            if name.startswith("v(") and "#" not in name and not name.startswith("v(m.")]
+
+
+def nodeset():
+    """Path of a nodeset from the operating point at code 16, 27 C and 1.8 V.
+
+    Found from scratch, the whole filter's operating point takes about 3000
+    iterations of gmin stepping; from the nodeset, about ten. It is made once
+    for each process and sample and only guides the solution, which every
+    analysis still finds to ngspice's tolerances.
+    """
+    body = netlist([], start=False, vdd=TRIM_VDD)
+    control = alter_lines(16, TRIM_VDD, TRIM_T) + ["op", "set filetype=ascii", "write nodeset_op.raw"]
+    text = deck("nodeset: operating point at code 16", body, control)
+    digest = shared.key(text, env("SIGNOFF_DIR"))
+    path = os.path.join(SHARED, f"nodeset-{digest}.inc")
+
+    def make():
+        run("nodeset", text)
+        lines = nodeset_lines(raw_operating_point(os.path.join(env("SIGNOFF_DIR"), "nodeset_op.raw")))
+        if len(lines) < 10:
+            raise BenchError(f"the operating point names only {len(lines)} nodes")
+        with open(path + ".part", "w") as handle:
+            handle.write("* nodeset from the operating point at code 16, 27 C, 1.8 V (made by benches/rig.py)\n")
+            handle.write("\n".join(lines) + "\n")
+        os.replace(path + ".part", path)
+        return path
+
+    return shared.once(SHARED, "nodeset", digest, make)
+
+
+def fc_code16(corner):
+    """AC centre frequency of the whole filter at code 16 at the corner, in Hz."""
+    lines = netlist(["Iac   ret iin dc 0 ac 1"])
+    control = alter_lines(16, corner["vdd"], corner["temp"])
+    control += ["ac dec 100 100k 10meg", "let gain = db(i(vload))", "wrdata ac16.txt gain"]
+    text = deck("AC at code 16", lines, control)
+
+    def make():
+        run("ac16", text)
+        data = measure.read_wrdata(os.path.join(env("SIGNOFF_DIR"), "ac16.txt"), 2)
+        return measure.centre_frequency(data[:, 0], data[:, 1])
+
+    return shared.once(SHARED, "ac16", shared.key(text, env("SIGNOFF_DIR")), make)
+
+
 # ---- running -------------------------------------------------------------------
 
 # ngspice's own forms of a failed run, anchored so that a deck title, node name
@@ -360,43 +451,84 @@ def emit(name, value, fmt="{:.4f}"):
 PROBE = "let probe_mv = (v(iin) - v(xdut.vg)) * 1000"
 
 
+def earliest_done(start):
+    """Earliest time at which the counter can be DONE when test mode starts at start."""
+    # run's two synchroniser flops, the settle timer, and 32 periods at an
+    # oscillation faster than any trimmable fc
+    return start + (2 + settle_cycles()) / CLOCK_HZ + PERIODS / F_OSC_MAX
+
+
+def replay_ready(name, sess, pins, vdd, state):
+    """ready() for Session.transient: the counter's RTL replayed on the pins recorded so far."""
+
+    def ready(now):
+        sess.send(f"wrdata {name}_pins.txt {pins}")
+        record = measure.read_wrdata(os.path.join(env("SIGNOFF_DIR"), f"{name}_pins.txt"), 6)
+        state["count"], state["done"] = replay(name, pin_records(record), vdd, now, **state.get("replay", {}))
+        return state["done"]
+
+    return ready
+
+
+def pin_records(record):
+    return {"test": record[:, :2], "osc": record[:, 2:4], "run": record[:, 4:]}
+
+
+def level_now(sess, vector):
+    """The value of a vector at the last point of the current transient."""
+    text = sess.send(f"let level_now = {vector}[length(time)-1]", 'echo "level_now = $&level_now"')
+    (value,) = need(figures(text), "level_now")
+    return value
+
+
 def test_mode_run(name, temp, vdd, code=16, cosim=True):
     """Test-mode transient: count, done, z1 record, offset probe.
 
     With cosim the counter runs in the transient. Without it the transient
-    records the counter's inputs and the counter is replayed on them after.
+    records the counter's inputs and the counter is replayed on them. Either
+    way the run ends at the first checkpoint with DONE high, or at TEST_END.
     """
+    run_dir = env("SIGNOFF_DIR")
     body = netlist([], counter=cosim, inputs=True, test_pulse=True, vdd=vdd)
-    read = TEST_END - 0.1e-6
-    pins = "v(test) v(OSC) v(RUN)"
-    bits = " ".join(f"v(COUNT{bit})" for bit in range(10))
-    control = alter_lines(code, vdd, temp) + [
-        "save v(iin) v(xdut.vg) v(xdut.z1) " + (f"v(DONE) {bits}" if cosim else pins),
-        f"tran 10n {TEST_END} 0 20n",
-        "let probe0 = (v(iin)[0] - v(xdut.vg)[0]) * 1000",
-        'echo "probe_mv = $&probe0"',
-    ]
-    if cosim:
-        control.append(f"meas tran done_v find v(DONE) at={read}")
-        control += [f"meas tran count{bit}_v find v(COUNT{bit}) at={read}" for bit in range(10)]
-    else:
-        control.append(f"wrdata {name}_pins.txt {pins}")
-    control += [
-        "let zz = v(xdut.z1) - v(xdut.vg)",
-        "linearize zz",
-        f"wrdata {name}_z1.txt zz",
-    ]
-    log = run(name, deck(f"{name}: test mode at {temp} C, {vdd} V", body, control))
-    values = figures(log)
+    pins = "v(test) v(osc_ctr) v(run_ctr)"
+    bits = " ".join(f"v(count{bit})" for bit in range(10))
+    setup = ["set num_threads=1"] + alter_lines(code, vdd, temp)
+    setup.append("save v(iin) v(xdut.vg) v(xdut.z1) " + (f"v(done) {bits}" if cosim else pins))
+    tran = f"tran 10n {TEST_END} 0 20n"
+    text = circuit(f"{name}: test mode at {temp} C, {vdd} V", body)
+    with session.Session(name, text, run_dir, check_log) as sess:
+        sess.send(*setup)
+        state = {}
+        if cosim:
+            ready = lambda now: logic_level("DONE", level_now(sess, "v(done)"), vdd)  # noqa: E731
+        else:
+            ready = replay_ready(name, sess, pins, vdd, state)
+        end = sess.transient(tran, TEST_END, earliest_done(TEST_RISE), CHECK_STEP, ready)
+        early = end < TEST_END * (1 - 1e-9)
+        if cosim and early:
+            # COUNT settles with DONE; read it 0.1 us after a further 0.2 us
+            sess.send("delete all", f"stop when time > {end + 0.2e-6:.6e}", "resume")
+            end = sess.now()
+        read = end - 0.1e-6 if (cosim or not early) else end
+        out = sess.send("let probe0 = (v(iin)[0] - v(xdut.vg)[0]) * 1000", 'echo "probe_mv = $&probe0"')
+        if cosim:
+            out += sess.send(f"meas tran done_v find v(done) at={read:.6e}",
+                             *(f"meas tran count{bit}_v find v(count{bit}) at={read:.6e}" for bit in range(10)))
+        else:
+            sess.send(f"wrdata {name}_pins.txt {pins}")
+        sess.send("let zz = v(xdut.z1) - v(xdut.vg)", "linearize zz", f"wrdata {name}_z1.txt zz")
+        sess.close()
+    values = figures(out)
     if cosim:
         count, done = read_count(values, vdd)
+    elif early:
+        count, done = state["count"], state["done"]
     else:
-        record = measure.read_wrdata(os.path.join(env("SIGNOFF_DIR"), f"{name}_pins.txt"), 6)
-        count, done = replay(name, {"test": record[:, :2], "osc": record[:, 2:4], "run": record[:, 4:]},
-                             vdd, read)
+        record = measure.read_wrdata(os.path.join(run_dir, f"{name}_pins.txt"), 6)
+        count, done = replay(name, pin_records(record), vdd, read)
     (probe,) = need(values, "probe_mv")
-    return {"count": count, "done": done, "probe_mv": probe,
-            "z1_file": os.path.join(env("SIGNOFF_DIR"), f"{name}_z1.txt")}
+    return {"count": count, "done": done, "probe_mv": probe, "end": end,
+            "z1_file": os.path.join(run_dir, f"{name}_z1.txt")}
 
 
 def replay_events(records, vdd, stop):
@@ -477,10 +609,22 @@ def count_reach(settle_cycles):
 
 
 def trim():
-    """The tester procedure at 27 C and 1.8 V on this sample: returns code and probe."""
+    """The tester procedure at 27 C and 1.8 V on this sample: returns code and probe.
+
+    trimmed, thd and noise trim the same die: the first to ask runs it.
+    """
     from tester import trim as tester
 
-    result = test_mode_run("trim", TRIM_T, TRIM_VDD, cosim=False)
+    body = netlist([], inputs=True, test_pulse=True, vdd=TRIM_VDD)
+    text = deck("trim", body, alter_lines(16, TRIM_VDD, TRIM_T))
+    sources = [os.path.join(ROOT, "benches", name) for name in ("rig.py", "session.py", "measure.py")]
+    sources.append(os.path.join(ROOT, "build", "cosim", "counter_replay.vvp"))
+
+    def make():
+        result = test_mode_run("trim", TRIM_T, TRIM_VDD, cosim=False)
+        return {name: result[name] for name in ("count", "done", "probe_mv", "end")}
+
+    result = shared.once(SHARED, "trim", shared.key(text, env("SIGNOFF_DIR"), sources), make)
     code = tester.procedure(result["count"], result["done"])
     return code, result
 

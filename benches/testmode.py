@@ -106,90 +106,84 @@ def netlist(case):
         "Cw2   s12 0 40f",
         "Cw4   iin 0 60f",
         "* counter inputs",
-        "Rosc  osc OSC 100",
-        "Cosc  OSC 0 20f",
-        "Rrun  run RUN 100",
-        "Crun  RUN 0 20f",
+        "Rosc  osc osc_ctr 100",
+        "Cosc  osc_ctr 0 20f",
+        "Rrun  run run_ctr 100",
+        "Crun  run_ctr 0 20f",
     ]
     return lines
 
 
-def run_case(name, base):
-    """One case in its own folder under base; returns done, count and the start-up.
+def run_case(name):
+    """One case in the bench's folder; returns done, count and the start-up.
 
     The transient records the counter's inputs, and the counter's RTL is
-    replayed on them, as the counter only listens to the analog blocks.
+    replayed on them, as the counter only listens to the analog blocks. The
+    run ends at the first checkpoint with DONE high, or at its stop time.
     """
     case = CASES[name]
-    folder = os.path.join(base, name)
-    os.makedirs(folder, exist_ok=True)
-    os.environ["SIGNOFF_DIR"] = folder
-
+    run_dir = rig.env("SIGNOFF_DIR")
     vdd = rig.corner()["vdd"]
     stop = stop_time(case)
-    read = stop - 0.1e-6
-    pins = "v(test) v(OSC) v(RUN)"
-    control = [
-        f"save v(z1) v(vg) {pins}",
-        f"tran 10n {stop} 0 20n",
-        f"wrdata {name}_pins.txt {pins}",
-        "let zz = v(z1) - v(vg)", "linearize zz", f"wrdata {name}_z1.txt zz",
-    ]
-    rig.run(name, rig.deck(f"testmode {name}", netlist(case), control))
-    record = measure.read_wrdata(os.path.join(folder, f"{name}_pins.txt"), 6)
-    pins = {"test": record[:, :2], "osc": record[:, 2:4], "run": record[:, 4:]}
-    count, done = rig.replay(name, pins, vdd, read, reset=case["reset"] + 1e-9)
+    start = test_start(case)
+    reset = case["reset"] + 1e-9
+    pins = "v(test) v(osc_ctr) v(run_ctr)"
+    text = rig.circuit(f"testmode {name}", netlist(case))
+    with rig.session.Session(name, text, run_dir, rig.check_log) as sess:
+        sess.send(f"save v(z1) v(vg) {pins}")
+        state = {"replay": {"reset": reset}}
+        ready = rig.replay_ready(name, sess, pins, vdd, state)
+        end = sess.transient(f"tran 10n {stop} 0 20n", stop, rig.earliest_done(start), rig.CHECK_STEP, ready)
+        early = end < stop * (1 - 1e-9)
+        sess.send(f"wrdata {name}_pins.txt {pins}")
+        sess.send("let zz = v(z1) - v(vg)", "linearize zz", f"wrdata {name}_z1.txt zz")
+        sess.close()
+    record = measure.read_wrdata(os.path.join(run_dir, f"{name}_pins.txt"), 6)
+    pins = rig.pin_records(record)
+    if early:
+        count, done = state["count"], state["done"]
+    else:
+        count, done = rig.replay(name, pins, vdd, stop - 0.1e-6, reset=reset)
 
     # start-up from the test start, and from the end of the sample phase
     # (run high), which the counter's timer must cover
-    record = measure.read_wrdata(os.path.join(folder, f"{name}_z1.txt"), 2)
-    start = test_start(case)
-    ready = after_run = None
+    record = measure.read_wrdata(os.path.join(run_dir, f"{name}_z1.txt"), 2)
+    ready_s = after_run = None
     try:
-        ready = measure.settling_time(record[:, 0], record[:, 1], start)
+        ready_s = measure.settling_time(record[:, 0], record[:, 1], start)
         rises = [time for time, level in measure.edges(pins["run"][:, 0], pins["run"][:, 1], vdd / 2)[1] if level]
         if rises:
-            after_run = start + ready - rises[-1]
+            after_run = start + ready_s - rises[-1]
     except ValueError as error:
         print(f"{name}: no settled oscillation: {error}", file=sys.stderr)
-    return {"done": done, "count": count, "ready": ready, "after_run": after_run}
+    return {"done": done, "count": count, "ready": ready_s, "after_run": after_run, "end": end}
 
 
 # ---- bench ---------------------------------------------------------------------------
 
-def whole_filter_fc(corner):
-    lines = rig.netlist(["Iac   ret iin dc 0 ac 1"])
-    control = rig.alter_lines(16, corner["vdd"], corner["temp"])
-    control += ["ac dec 100 100k 10meg", "let gain = db(i(vload))", "wrdata testmode_ac.txt gain"]
-    rig.run("testmode_ac", rig.deck("testmode: AC at code 16", lines, control))
-    data = measure.read_wrdata(os.path.join(rig.env("SIGNOFF_DIR"), "testmode_ac.txt"), 2)
-    return measure.centre_frequency(data[:, 0], data[:, 1])
-
-
-def body():
-    corner = rig.corner()
-    fc = whole_filter_fc(corner)
-    base = rig.env("SIGNOFF_DIR")
-    try:
-        results = {name: run_case(name, base) for name in CASES}
-    finally:
-        os.environ["SIGNOFF_DIR"] = base
+def body(name):
+    if name not in CASES:
+        raise rig.BenchError(f"no test-mode case {name!r}; the cases are {', '.join(CASES)}")
+    fc = rig.fc_code16(rig.corner())
+    result = run_case(name)
 
     rig.emit("fc_mhz", fc / 1e6, "{:.5f}")
-    for name, result in results.items():
-        rig.emit(f"{name}_done", int(result["done"]), "{:d}")
-        rig.emit(f"{name}_count", result["count"], "{:d}")
-        if result["ready"] is not None:
-            rig.emit(f"{name}_ready_us", result["ready"] * 1e6)
-        if result["after_run"] is not None:
-            rig.emit(f"{name}_settled_after_run_us", result["after_run"] * 1e6)
-        if not result["done"]:
-            continue
+    rig.emit("done", int(result["done"]), "{:d}")
+    rig.emit("count", result["count"], "{:d}")
+    rig.emit("end_us", result["end"] * 1e6, "{:.2f}")
+    if result["ready"] is not None:
+        rig.emit("ready_us", result["ready"] * 1e6)
+    if result["after_run"] is not None:
+        rig.emit("settled_after_run_us", result["after_run"] * 1e6)
+    if result["done"]:
         try:
-            rig.emit(f"{name}_error_pct", error_pct(result["count"], True, fc))
+            rig.emit("error_pct", error_pct(result["count"], True, fc))
         except tester.TrimReject as error:
             print(f"{name}: {error}", file=sys.stderr)
 
 
 if __name__ == "__main__":
-    rig.main(body)
+    if len(sys.argv) != 2:
+        print(f"usage: {sys.argv[0]} CASE, one of {', '.join(CASES)}", file=sys.stderr)
+        sys.exit(2)
+    rig.main(lambda: body(sys.argv[1]))
