@@ -40,15 +40,22 @@ run: setup
 # ---- tests -----------------------------------------------------------------------------
 test: setup signoff pytest
 
+# The configurations run side by side (section 2's takes about four minutes,
+# mostly on one or two cores), each into its own log, printed when all end.
 # build/shared_runs holds runs that several benches share (benches/shared.py);
-# each sign-off starts without it
+# each sign-off starts without it.
 signoff:
-	@rm -rf build/shared_runs
-	@for config in $(RUNS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "== open rows"; cat signoff/pending
+	@rm -rf build/shared_runs build/logs; mkdir -p build/logs
+	@pids=""; for config in $(RUNS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  $(SIGNOFF) run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(RUNS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	echo "== open rows"; cat signoff/pending; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

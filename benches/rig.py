@@ -338,15 +338,35 @@ def nodeset_lines(point):
             if name.startswith("v(") and "#" not in name and not name.startswith("v(m.")]
 
 
+MISMATCH_ON = re.compile(r"^(\s*\.param\s+MC_MM_SWITCH\s*=\s*)1\s*$", re.I | re.M)
+SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*\d+\s*$", re.I | re.M)
+
+
+def nominal_header():
+    """The corner's header with nominal devices: mismatch off, no seed."""
+    try:
+        with open(env("SIGNOFF_HEADER")) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read the header: {error}") from None
+    path = os.path.join(env("SIGNOFF_DIR"), "nominal_header.spice")
+    with open(path, "w") as handle:
+        handle.write(SEED.sub("", MISMATCH_ON.sub(r"\g<1>0", text)))
+    return path
+
+
 def nodeset():
     """Path of a nodeset from the operating point at code 16, 27 C and 1.8 V.
 
     Found from scratch, the whole filter's operating point takes about 3000
     iterations of gmin stepping; from the nodeset, about ten. It is made once
-    for each process and sample and only guides the solution, which every
-    analysis still finds to ngspice's tolerances.
+    for each process, on nominal devices, and serves the mismatch samples of
+    that process too: it only guides the solution, which every analysis still
+    finds to ngspice's tolerances on its own devices.
     """
     body = netlist([], start=False, vdd=TRIM_VDD)
+    header = f".include {env('SIGNOFF_HEADER')}"
+    body = [f".include {nominal_header()}" if line == header else line for line in body]
     control = alter_lines(16, TRIM_VDD, TRIM_T) + ["op", "set filetype=ascii", "write nodeset_op.raw"]
     text = deck("nodeset: operating point at code 16", body, control)
     digest = shared.key(text, env("SIGNOFF_DIR"))

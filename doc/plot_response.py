@@ -28,7 +28,7 @@ def main(run="build/signoff/mekband"):
     axes.set_ylim(-50, 20)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("IOUT / IIN (dB)")
-    axes.set_title("After trim, schematic, trimmed bench")
+    axes.set_title("After trim, section 2 extracted, sections 1 and 3 schematic (trimmed bench)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     figure.tight_layout()

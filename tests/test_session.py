@@ -204,6 +204,36 @@ def test_raw_operating_point_missing_fails(tmp_path):
         rig.raw_operating_point(str(tmp_path / "none.raw"))
 
 
+HEADER = """* {title}
+.param MC_MM_SWITCH={switch}
+.param MC_PR_SWITCH=0
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+.option seed={seed} 
+.temp 27
+"""
+
+
+def test_nominal_header_is_shared_by_the_samples_of_a_process(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    digests = []
+    for title, switch, seed in (("tt", 0, 1), ("tt sample 7", 1, 7)):
+        header = tmp_path / f"header{seed}.spice"
+        header.write_text(HEADER.format(title=title, switch=switch, seed=seed))
+        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+        text = Path(rig.nominal_header()).read_text()
+        assert ".param MC_MM_SWITCH=0" in text and "seed" not in text
+        assert ".param MC_PR_SWITCH=0" in text and ".temp 27" in text
+        digests.append(shared.netlist_digest(rig.nominal_header()))
+    assert digests[0] == digests[1]
+
+
+def test_nominal_header_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    with pytest.raises(rig.BenchError, match="header"):
+        rig.nominal_header()
+
+
 # ---- checkpoints ------------------------------------------------------------------
 
 def test_earliest_done_known_answer():
