@@ -44,7 +44,7 @@ The crossings are given in the table below.
      - 85 C
      - high
 
-The test-mode benches (``count``, ``testmode``) and the trimmed filter were
+The test-mode benches (``count`` and the five test-mode cases) and the trimmed filter were
 not run at the crossings.
 
 2. Results

@@ -156,8 +156,8 @@ The comparator compares z1 with zref, a 1 pF grounded MIM that the comparator
 itself charges during the sample phase of DR-12, so that zref holds z1's
 resting level less the comparator's own offset. This change and the sample
 phase were reviewed at the first landing (section 4) and are covered by
-``testmode``, ``count`` at every corner and the mismatch samples of
-``trimmed``, whose trim runs the test mode.
+the test-mode case benches, ``count`` at every corner and the mismatch samples
+of ``trimmed``, whose trim runs the test mode.
 
 4. Review at the first landing
 ==============================
@@ -184,7 +184,7 @@ The test-mode change of section 3 was reviewed on its own at the same time.
      - Test mode opens with an on-chip sample phase, started by the TEST edge
        and by a power-on reset. Relay and kick stay off while comp follows
        onto zref. Then zref is held, the kick is made and the relay enabled.
-     - ``testmode`` cases power_ramp, retest and late_test (own rows on DONE
+     - test-mode case benches power_ramp, retest and late_test (own rows on DONE
        and the count error at every corner). Section 1 no longer locks into
        a limit cycle after the supply ramp (failure note "Section 1 locked
        into a limit cycle after power-up"). The ``overload`` row
@@ -196,7 +196,8 @@ The test-mode change of section 3 was reviewed on its own at the same time.
        the relay oscillates, so about one die in seven would be rejected.
      - comp is auto-zeroed onto zref in the sample phase, which leaves the
        hold step.
-     - ``testmode`` cases with +-25 mV in series at comp's input. Own row on
+     - test-mode case benches offset_plus and offset_minus, +-25 mV in series
+       at comp's input. Own row on
        comp's residual offset over the mismatch samples.
    * - DR-14
      - serious
@@ -282,8 +283,13 @@ or wait for later work.
        its own device) and CI runs twenty of them.
      - Whole-filter benches simulate the extraction with parallel fingers
        merged (``layout/merge_fingers.py``, signoff's ``extracted`` key).
-       The test-mode window is 70 us (DR-25), and the bench clock has no
-       breakpoints. See ``doc/failures/ci-time.rst``.
+       The test-mode window is 70 us (DR-25), the bench clock has no
+       breakpoints, and every test-mode transient ends at the first 1 us
+       checkpoint with DONE high. The trim, the AC fc at code 16 and an
+       operating-point nodeset are made once and shared by the benches that
+       need them, and the test-mode cases are one bench each. A clean-clone
+       ``.ci/run`` of b520572 took 28.5 min. See
+       ``doc/failures/ci-time.rst``.
      - The clean-clone CI time, in the closing record of each landing.
    * - DR-22
      - minor
@@ -310,7 +316,7 @@ or wait for later work.
      - ``testpair`` brings out ``run``, high once the sample phase is over.
        The counter's 200-clock timer starts on it, so the window no longer
        waits for the longest sample phase.
-     - ``testmode`` power_ramp and late_test, ``count`` (test_count,
+     - test-mode case benches power_ramp and late_test, ``count`` (test_count,
        test_startup) at every corner.
    * - DR-26
      - moderate

@@ -64,7 +64,9 @@ Fix
   segments stay as extracted. ``signoff/mekband.toml`` names the result in
   ``extracted``, and signoff matches it against the schematic. Section 2
   comes out as 408 instances. ``signoff/bq_hpn.toml`` still signs off on
-  Magic's own extraction.
+  Magic's own extraction. The mismatch of section 2 is now drawn once per
+  merged device rather than once per finger: the same spread, other draws,
+  so the mismatch samples' figures moved (``signoff/pending``).
 * The bench clock is a hyperbolic tangent of a sine (2.2 ns edges), which
   sets no breakpoint. The bridge takes each edge at the first time point past
   VDD/2, at most one 20 ns step late, which the counter sees as jitter.
@@ -72,32 +74,86 @@ Fix
   The counter's timer runs 200 clocks from it, and the test-mode window is
   70 us in place of 96 us.
 * The counter only listens to the analog blocks. The trim of ``trimmed``,
-  ``thd`` and ``noise`` and the cases of ``testmode`` therefore simulate the
-  analog blocks alone and replay the counter's RTL on the recorded TEST, RUN
-  and OSC edges afterwards (``tb/counter_replay.sv``, Icarus). The ``count``
-  bench keeps the counter co-simulated.
-* ``testmode`` runs its five cases one after another, so each CI worker runs
-  one ngspice process. The supply-ramp row power_up_idle moved from
-  ``function`` to its own ``overload`` bench.
+  ``thd`` and ``noise`` and the test-mode cases therefore simulate the analog
+  blocks alone and replay the counter's RTL on the recorded TEST, RUN and OSC
+  edges afterwards (``tb/counter_replay.sv``, Icarus). The ``count`` bench
+  keeps the counter co-simulated.
+* Every test-mode transient ends at the first 1 us checkpoint at which the
+  counter is DONE, or at the end of its window (``benches/session.py``:
+  ngspice in pipe mode, paused by ``stop when``). The replay, or the
+  co-simulated DONE pin, decides at each checkpoint. At tt the trim now ends
+  at 59 us of its 70 us; the supply-ramp cases at 71 to 99 us of 109 us.
+  After a pause ngspice restarts from a short step, so the points are not
+  those of an unpaused run: three pauses in a section 1 run moved z1 by up
+  to 5 mV of a growing 50 mV oscillation (a phase shift of about 8 ns); the
+  counts of the run of b520572 equal those of the unpaused runs before it
+  (322 at tt in ``count`` and ``trimmed``). The start-up figure of ``count``
+  (test_startup) takes the settled amplitude from the last 10 us of the
+  record, which now end at DONE: at tt it moved from 8.35 to 7.36 us.
+* ``trimmed``, ``thd`` and ``noise`` trim the same die at 27 C and 1.8 V. The
+  first bench to ask runs the trim, the others wait for it and read its
+  count (``benches/shared.py``: keyed by the deck with every included
+  file's contents, so only identical circuits, models, seeds and commands
+  share). The AC centre frequency at code 16 is shared the same way by
+  ``count`` and the five test-mode cases.
+* The whole filter's operating point took about 3000 iterations of dynamic
+  gmin stepping (about 20 s of every whole-filter run). A nodeset from one
+  operating point at code 16, 27 C and 1.8 V on nominal devices, made once
+  for each process, brings it to about ten. It only guides Newton's
+  method: on sample 7, the trimmed AC gave fc 978.22 kHz without it and
+  978.19 kHz with it (scratch runs of b520572's decks). An operating point at
+  another code or corner still falls back on gmin stepping.
+* The test-mode cases are five benches in place of one that ran them in turn,
+  and the supply-ramp and test-mode rows lead the own rows, because signoff
+  starts the runs in the order of the rows. Both sign-off configurations run
+  side by side in ``make test``.
 
 Figures
 -------
 
+Clean clones of main, ``.ci/run`` with an empty HOME on this 8-core machine,
+nothing else running:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - ``.ci/run``
+     - of which ``signoff run signoff/mekband.toml``
+   * - c313925
+     - 115 min
+     - 113 min
+   * - b520572
+     - 28.5 min (1709 s)
+     - 25.6 min (spec check 1537 s), after 4 min of ``signoff/bq_hpn.toml``
+
+In the run of b520572 the thirteen ``trimmed`` runs (three corners, ten
+samples) took 6.8 min each with eight runs at once and filled the first 16
+minutes; the three ``overload`` supply ramps (90 us of whole-filter
+transient each) ended at 25 min, and block decks ended the run.
+
+``make run`` (setup, then ``function`` and ``trimmed`` at tt side by side) on
+a clean clone of 81c593e took 5 min 22 s: 24 s of setup, 15 s of signoff's
+preparation, the nodeset 33 s, the trim transient 201 s and the AC run 49 s.
+
 ``signoff sim signoff/mekband.toml BENCH --corner tt`` in the work tree,
-whole filter with section 2 extracted and merged:
+whole filter with section 2 extracted and merged, four benches at once:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench at tt
-     - Before
-     - After
+     - Before (e2015ca, alone)
+     - After (b520572)
    * - ``trimmed``, without samples
-     - 797 s (counter co-simulated)
      - 329 s
+     - 283 s
    * - ``count``
-     - about 31 min
      - 485 s
+     - 349 s
+   * - ``thd``
+     - 743 s
+     - 346 s (trim shared)
    * - count at code 16, 27 C, 1.8 V
      - 322
      - 322 (``count``, co-simulated, and ``trimmed``, replayed)
