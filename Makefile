@@ -63,9 +63,11 @@ pytest:
 # ---- documents from the last signoff run (make test) ------------------------------
 plots:
 	$(PYTHON) doc/plot_response.py build/signoff/mekband
+	$(PYTHON) doc/plot_noise.py build/signoff/mekband
 
 readme:
 	$(PYTHON) doc/results.py build/signoff/mekband build/signoff/bq_hpn
+	$(PYTHON) doc/datasheet.py build/signoff/mekband build/signoff/bq_hpn
 
 clean:
 	rm -rf build
