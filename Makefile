@@ -38,7 +38,10 @@ run: setup
 	test $$function -eq 0 && test $$trimmed -eq 0
 
 # ---- tests -----------------------------------------------------------------------------
-test: setup signoff pytest
+# pytest (half a minute, most of it the counter's Verilator build) runs beside
+# the sign-off, and each target's output is printed whole
+test: setup
+	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff pytest
 
 # The configurations run side by side (section 2's takes about four minutes,
 # mostly on one or two cores), each into its own log, printed when all end.

@@ -58,6 +58,15 @@ GROUPS = [
         ("ota_gm_temp", "OTA Gm change over temperature", "-40 to 85 C"),
         ("ota_gm_supply", "OTA Gm change over supply", "1.62 to 1.98 V"),
     ]),
+    ("Counter", [
+        ("counter_bench", "Testbench failures", "against the reference model"),
+        ("counter_reset", "Unknown outputs after reset", "Icarus reset test"),
+        ("flow_setup_slow", "Setup slack, slow corner", "10 MHz, 5 % derate, routed"),
+        ("flow_hold_slow", "Hold slack, slow corner", "routed"),
+        ("flow_setup_fast", "Setup slack, fast corner", "routed"),
+        ("flow_hold_fast", "Hold slack, fast corner", "routed"),
+        ("flow_routing", "Routing and DRC violations", "detailed router and KLayout"),
+    ]),
     ("Section 2 alone, extracted layout", [
         ("notch_ratio", "Notch over pole frequency", "fn / f0"),
     ]),

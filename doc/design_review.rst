@@ -75,16 +75,17 @@ datasheet and in ``signoff/pending``.
        still growing, which took the count error to 1.65 %.
      - The counter waits on a timer, then counts 32 cycles. The timer runs
        200 CLK periods from the end of the sample phase of DR-12 (DR-25).
-     - ``rtl/counter.sv``; ``count`` at every corner. The counter's own
-       self-checking bench is not built yet (listed in ``signoff/pending``).
+     - ``rtl/counter.sv``; ``count`` at every corner; the counter's own
+       self-checking testbench and reset test (``counter`` bench, rows
+       counter_bench and counter_reset) and its OpenROAD flow (``flow``).
    * - DR-8
      - serious
      - Ten OTAs with two mirrored outputs each and full Z-copies did not fit
        2.5 mW.
      - Second outputs only where they carry signal (ota2 twice), Z-copy only
        in the first cdi of sections 2 and 3.
-     - ``thd`` prints power_mw (power row). Per-block currents are not printed
-       yet (listed in ``signoff/pending``).
+     - ``thd`` prints power_mw (power row) and the supply current of every
+       block.
    * - DR-9
      - serious
      - The centre-frequency stack passed 4 % and a trim range of exactly 25 %

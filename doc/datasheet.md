@@ -146,7 +146,13 @@ When TEST rises, or at power-on, a sample phase of about 5 us (up to 29 us after
 less the comparator's own offset. Then the reference is held, a 0.5 us kick starts the
 oscillation, the relay current is enabled and RUN rises. The counter waits 200 CLK periods after
 RUN, then counts CLK periods from one OSC rising edge over the next 32 cycles, holds COUNT and
-raises DONE. COUNT saturates at 1023. TEST low or RST_N low clears the counter.
+raises DONE. COUNT saturates at 1023. TEST low or RST_N low clears the count and DONE. The timer
+restarts if RUN falls before it ends, and RUN is ignored once it has ended. The input synchronisers
+are cleared by RST_N alone.
+
+The counter is synthesised and routed by the stock OpenROAD flow for sky130_fd_sc_hd
+(`flow/counter_flow.py`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners with a 5 % derate; section 4 gives its slacks.
 
 ### 5.2 Trim procedure
 
@@ -208,5 +214,4 @@ Every row that is not met stands in `signoff/pending` with its best figure and r
   and steps under 1.6 %.
 * At the corner crossings outside sign-off (85 C with 1.62 V), the input cells' own block benches
   lose regulation while the whole filter holds, and the comparator delay reaches 30.5 ns.
-* The Python model of the filter, the counter's own testbench and its OpenROAD flow are not built
-  yet, so their rows are open.
+* The Python model of the filter is not built yet, so model_match is open.
