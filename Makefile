@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml signoff/dev_%,$(CONFIGS))
 
-.PHONY: setup python run test pytest signoff cosim layout extract plots readme clean
+.PHONY: setup python run test pytest signoff cosim layout extract plots readme tuning trim-yield clean
 
 # ---- build -------------------------------------------------------------------
 setup: python cosim extract
@@ -71,6 +71,26 @@ plots:
 readme:
 	$(PYTHON) doc/results.py build/signoff/mekband build/signoff/bq_hpn
 	$(PYTHON) doc/datasheet.py build/signoff/mekband build/signoff/bq_hpn
+
+# ---- records from the model, outside CI ---------------------------------------------
+# tuning: fc against code at the three corners, from the model records of the
+# last signoff run (make test)
+tuning:
+	$(PYTHON) -m model.tuning build/signoff/mekband
+
+# trim-yield: model block runs at every corner at 27 C and 1.8 V and at the
+# supply and temperature extremes, and on the ten mismatch samples at tt; each
+# signoff sim empties its folder, so the records are copied out after each
+MODEL_SIM := build/signoff/mekband.sim.model/spec/model
+trim-yield: setup
+	rm -rf build/model/corners build/model/samples
+	-$(SIGNOFF) sim signoff/mekband.toml model --corner tt,ss_cold,ff_hot --at temp=27 --at vdd=1.8
+	mkdir -p build/model/corners/point && cp -r $(MODEL_SIM)/. build/model/corners/point/
+	-$(SIGNOFF) sim signoff/mekband.toml model --corner tt,ss_cold,ff_hot --at temp=-40,85 --at vdd=1.62,1.98
+	mkdir -p build/model/corners/extremes && cp -r $(MODEL_SIM)/. build/model/corners/extremes/
+	-$(SIGNOFF) sim signoff/mekband.toml model --corner tt --samples 10
+	mkdir -p build/model/samples && cp -r $(MODEL_SIM)/. build/model/samples/
+	$(PYTHON) -m model.trim_yield build/model/corners build/model/samples
 
 clean:
 	rm -rf build

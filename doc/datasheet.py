@@ -58,6 +58,11 @@ GROUPS = [
         ("ota_gm_temp", "OTA Gm change over temperature", "-40 to 85 C"),
         ("ota_gm_supply", "OTA Gm change over supply", "1.62 to 1.98 V"),
     ]),
+    ("Model", [
+        ("model_match", "Model fc against transistors", "code 16, model fed by block runs"),
+        ("untrimmed_fc_stretch", "Untrimmed fc error, model", "code 16"),
+        ("model_bank_law", "Bank law bend", "codes 0 to 31, fitted line"),
+    ]),
     ("Counter", [
         ("counter_bench", "Testbench failures", "against the reference model"),
         ("counter_reset", "Unknown outputs after reset", "Icarus reset test"),

@@ -163,8 +163,10 @@ Pass the tests (`signoff run` on each configuration in `signoff/`, side by side,
 | `benches/` | ngspice decks, command benches, the measurement code and the crossing corners (`crossings.toml`, outside CI) |
 | `layout/` | the drawing script of section 2, which writes `build/gds/bq_hpn.gds`, and the finger merge of its extraction |
 | `rtl/` | the counter and its co-simulation wrapper |
-| `tb/` | the harness that replays the counter on the edges of a test-mode transient |
+| `tb/` | the counter's self-checking testbench and reset test, and the harness that replays it on the edges of a test-mode transient |
 | `tester/` | the production trim procedure |
+| `model/` | the Python model of the filter, fitted from the model bench's block runs, with the tuning-curve and trim-yield records |
+| `flow/` | the counter's OpenROAD flow (sky130hd, slow and fast corners) |
 | `signoff/` | configurations of the filter and of the drawn section 2, locked limits and the pending list |
 | `doc/` | design review table, crossing runs, design notes, plots and their generators |
 | `tests/` | pytest tests, with inputs in `tests/cases/` and planted faults in `tests/faults/` |

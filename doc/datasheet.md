@@ -190,6 +190,18 @@ The input-referred noise density after trim at tt, from the noise bench of the s
 
 ![input noise](noise.png)
 
+The tuning curve below is from the model (`model/`, described in `doc/model.rst`), fed by the block
+runs of the model bench at each corner. The band shows the 4 % window around 1 MHz.
+
+![tuning curve, model](tuning.png)
+
+The trim yield below is from the model: 20000 dies drawn over process, mismatch, supply and
+temperature, each trimmed at 27 C and 1.8 V as the tester does and judged at its worst extreme.
+58.8 % land within 4 %, and 98.7 % without mismatch. The records are scratch runs of the model
+bench named in `doc/model.rst`; `make trim-yield` regenerates them.
+
+![trim yield, model](trim_yield.png)
+
 ## 8. Layout
 
 Section 2 (`bq_hpn`) is drawn by `layout/bq_hpn.py` and occupies 1020 x 482 um. Its OTA input
@@ -214,4 +226,8 @@ Every row that is not met stands in `signoff/pending` with its best figure and r
   and steps under 1.6 %.
 * At the corner crossings outside sign-off (85 C with 1.62 V), the input cells' own block benches
   lose regulation while the whole filter holds, and the comparator delay reaches 30.5 ns.
-* The Python model of the filter is not built yet, so model_match is open.
+* The fc tuning law bends by up to 2.9 % over the 32 codes from the straight line that the tester's
+  formula assumes, because the OTAs work at an inversion coefficient of 0.17 (model).
+* At ff devices, -40 C and 1.62 V, a crossing outside the sign-off corners, the transistor fc at
+  code 16 is 0.914 MHz against the model's 1.130 MHz, not yet analysed.
+* The model's trim yield is 58.8 % within 4 %, set by the mismatch of the input cells.
