@@ -14,7 +14,7 @@ import model_design
 # the model package, not this file: rig puts the project root first on the path
 sys.path.insert(0, rig.ROOT)
 from model import ModelError, SECTIONS, build  # noqa: E402
-from model.law import NOMINAL_CODE, ptat  # noqa: E402
+from model.law import NOMINAL_CODE, fit_bank_law, ptat  # noqa: E402
 from model.parameters import LOW, POINT  # noqa: E402
 
 # OTA bias per unit at code 16 and 27 C; the sweep spans code 0 to past code 31
@@ -483,5 +483,30 @@ def report(filter_model, fits, transistor):
     rig.emit("untrimmed_fc_error_pct", filter_model.untrimmed_error_pct())
 
 
+# ---- the bank's law alone -----------------------------------------------------------
+
+def bank_law():
+    """The bank's fitted law and its largest bend, from the bank deck alone."""
+    corner = rig.corner()
+    design = read_design()
+    body_lines, control, names, outputs = bank_deck(design, corner["vdd"])
+    values = run_deck("model_bank", "model: bank law", body_lines, control, names, nodeset=False)
+    laws, bends = {}, {}
+    try:
+        for port in outputs:
+            laws[port], bends[port] = fit_bank_law(range(32), [read(values, f"bank_{port}_{code}") for code in range(32)])
+    except ModelError as error:
+        raise rig.BenchError(f"bank law: {error}") from None
+    rig.emit("bank_a", laws["b1a"].a, "{:.5f}")
+    rig.emit("bank_b_pct", laws["b1a"].b * 100, "{:.5f}")
+    rig.emit("bank_bend_pct", max(bends.values()) * 100)
+
+
 if __name__ == "__main__":
-    rig.main(body)
+    if sys.argv[1:] == ["bank"]:
+        rig.main(bank_law)
+    elif sys.argv[1:]:
+        print(f"usage: {sys.argv[0]} [bank]", file=sys.stderr)
+        sys.exit(2)
+    else:
+        rig.main(body)

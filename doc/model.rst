@@ -142,6 +142,16 @@ The model's noise at tt (19.2 nA rms at code 16) agrees with the noise bench
 on transistors (19.25 nA rms after trim to code 15, section 2 extracted,
 ``signoff run`` of b520572).
 
+The tester's code formula assumes the bank's straight law in the code. The
+``bank_law`` bench runs the model bench's bank deck alone
+(``benches/model.py bank``) and prints the largest departure of any trimmed
+output from its fitted line, relative to I_nom (row model_bank_law, at most
+0.3 %, the plan's share for the tuning law's bend). It reads 0.0015, 0.0007
+and 0.0067 % at tt, ss_cold and ff_hot. The planted fault
+``biasbank_bit2_short_unit`` draws the bit-2 branch with three units in place
+of four and moves it to 1.017 % at tt (scratch copy of the project with the
+patch, ``signoff sim``).
+
 4. Limits
 =========
 

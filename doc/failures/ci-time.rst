@@ -126,6 +126,15 @@ nothing else running:
    * - b520572
      - 28.5 min (1709 s)
      - 25.6 min (spec check 1537 s), after 4 min of ``signoff/bq_hpn.toml``
+   * - 74c7cc9 (with the model, counter and flow benches)
+     - 29.7 min (1779 s)
+     - both configurations side by side; spec check 1629 s, then the three
+       planted faults 127 s, most of it the bank fault rerunning the model
+       bench with its whole-filter AC at three corners
+
+After the run of 74c7cc9 the bank law moved to its own ``bank_law`` bench,
+which runs the bank deck alone, so its planted fault no longer reruns the
+whole-filter AC.
 
 In the run of b520572 the thirteen ``trimmed`` runs (three corners, ten
 samples) took 6.8 min each with eight runs at once and filled the first 16
