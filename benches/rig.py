@@ -536,7 +536,9 @@ def test_mode_run(name, temp, vdd, code=16, cosim=True):
                              *(f"meas tran count{bit}_v find v(count{bit}) at={read:.6e}" for bit in range(10)))
         else:
             sess.send(f"wrdata {name}_pins.txt {pins}")
-        sess.send("let zz = v(xdut.z1) - v(xdut.vg)", "linearize zz", f"wrdata {name}_z1.txt zz")
+        # the run's own points: linearize would pad a run that ended early
+        # with its last value up to the stop time of the tran command
+        sess.send("let zz = v(xdut.z1) - v(xdut.vg)", f"wrdata {name}_z1.txt zz")
         sess.close()
     values = figures(out)
     if cosim:

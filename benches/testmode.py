@@ -136,7 +136,8 @@ def run_case(name):
         end = sess.transient(f"tran 10n {stop} 0 20n", stop, rig.earliest_done(start), rig.CHECK_STEP, ready)
         early = end < stop * (1 - 1e-9)
         sess.send(f"wrdata {name}_pins.txt {pins}")
-        sess.send("let zz = v(z1) - v(vg)", "linearize zz", f"wrdata {name}_z1.txt zz")
+        # the run's own points: linearize would pad a run that ended early
+        sess.send("let zz = v(z1) - v(vg)", f"wrdata {name}_z1.txt zz")
         sess.close()
     record = measure.read_wrdata(os.path.join(run_dir, f"{name}_pins.txt"), 6)
     pins = rig.pin_records(record)

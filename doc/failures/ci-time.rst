@@ -89,7 +89,14 @@ Fix
   counts of the run of b520572 equal those of the unpaused runs before it
   (322 at tt in ``count`` and ``trimmed``). The start-up figure of ``count``
   (test_startup) takes the settled amplitude from the last 10 us of the
-  record, which now end at DONE: at tt it moved from 8.35 to 7.36 us.
+  record, which now end at DONE: at tt it moved from 8.35 to 7.36 us. Up to
+  74c7cc9 the z1 record was linearized, which pads a run that ended early
+  with its last value up to the tran command's stop time. The start-up
+  figures did not move, but ``count`` read the oscillation at 1.0031 MHz at
+  tt where its own count gives 0.9938 MHz (322 clocks over 32 periods), so
+  the printed k_ratio was 1.0068 in place of 1.0171. The record is now written
+  on the run's own points, and ``count`` reads 0.99301 MHz (work-tree run of
+  ``signoff sim`` at tt). No row judges f_osc or k_ratio.
 * ``trimmed``, ``thd`` and ``noise`` trim the same die at 27 C and 1.8 V. The
   first bench to ask runs the trim, the others wait for it and read its
   count (``benches/shared.py``: keyed by the deck with every included
