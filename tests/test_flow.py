@@ -60,23 +60,43 @@ def test_router_garbled(report, metrics):
 
 # ---- KLayout DRC -------------------------------------------------------------
 
+RULES = ["nwell_OFFGRID", "poly.1a", "licon.1", "m1.1", "m5.1"]
+MARKERS = ["m1.1", "poly.1a"]
+
+
+def marker_database(rules=RULES, markers=MARKERS):
+    """A KLayout marker database in the form the sky130A deck writes, with one item a marker."""
+    categories = "".join(f"  <category>\n   <name>{rule}</name>\n   <description>{rule}</description>\n"
+                         "   <categories>\n   </categories>\n  </category>\n" for rule in rules)
+    items = "".join(f"  <item>\n   <tags/>\n   <category>{rule}</category>\n   <cell>counter</cell>\n"
+                    "   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n"
+                    "   <values>\n    <value>edge-pair: (1,2;1,2.2)/(1.1,2.2;1.1,2)</value>\n   </values>\n"
+                    "  </item>\n" for rule in markers)
+    return ('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n'
+            " <description>SKY130 DRC runset</description>\n <top-cell>counter</top-cell>\n"
+            f" <categories>\n{categories} </categories>\n"
+            " <cells>\n  <cell>\n   <name>counter</name>\n  </cell>\n </cells>\n"
+            f" <items>\n{items} </items>\n</report-database>\n")
+
+
 def test_drc_known_answer():
-    assert counter_flow.drc_markers(case("flow_drc.lyrdb")) == 2
+    assert counter_flow.drc_markers(marker_database()) == 2
+    assert counter_flow.drc_markers(marker_database(markers=[])) == 0
 
 
 def test_drc_truncated():
-    text = case("flow_drc.lyrdb")
+    text = marker_database()
     with pytest.raises(FlowError):
         counter_flow.drc_markers(text[:len(text) // 2])
 
 
 def test_drc_rules_missing():
     with pytest.raises(FlowError):
-        counter_flow.drc_markers(case("flow_drc.lyrdb").replace("<name>m5.1</name>", ""))
+        counter_flow.drc_markers(marker_database().replace("<name>m5.1</name>", ""))
 
 
 def test_drc_items_missing():
-    text = case("flow_drc.lyrdb")
+    text = marker_database()
     start, end = text.index(" <items>"), text.index("</items>") + len("</items>\n")
     with pytest.raises(FlowError):
         counter_flow.drc_markers(text[:start] + text[end:])
