@@ -149,14 +149,15 @@ def supply_wave(ramp):
 
 
 def netlist(signal, counter=False, test_pulse=False, vdd=None, levels=None, supply="{vdd}", inputs=False,
-            start=True):
+            start=True, header=None):
     """Deck body: the filter, its sources and loads; signal lines drive IIN.
 
     counter co-simulates the counter; inputs keeps only its input load. With
     a steady supply and start, the operating point starts from the nodeset.
+    header replaces the corner's header (the trim point's, for the trim).
     """
     lines = [
-        f".include {env('SIGNOFF_HEADER')}",
+        f".include {header or env('SIGNOFF_HEADER')}",
         f".include {cells_once()}",
     ]
     if start and supply == "{vdd}":
@@ -340,18 +341,46 @@ def nodeset_lines(point):
 
 MISMATCH_ON = re.compile(r"^(\s*\.param\s+MC_MM_SWITCH\s*=\s*)1\s*$", re.I | re.M)
 SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*\d+\s*$", re.I | re.M)
+HEADER_TEMP = re.compile(r"^[ \t]*\.temp[ \t]+\S+[ \t]*$", re.I | re.M)
+HEADER_VDD = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", re.I | re.M)
 
 
-def nominal_header():
-    """The corner's header with nominal devices: mismatch off, no seed."""
+def read_header(path=None):
+    path = path or env("SIGNOFF_HEADER")
     try:
-        with open(env("SIGNOFF_HEADER")) as handle:
-            text = handle.read()
+        with open(path) as handle:
+            return handle.read()
     except OSError as error:
         raise BenchError(f"cannot read the header: {error}") from None
+
+
+def nominal_header(path=None):
+    """A header with nominal devices: mismatch off, no seed."""
+    text = read_header(path)
     path = os.path.join(env("SIGNOFF_DIR"), "nominal_header.spice")
     with open(path, "w") as handle:
         handle.write(SEED.sub("", MISMATCH_ON.sub(r"\g<1>0", text)))
+    return path
+
+
+def point_text(text):
+    """Header text moved to the trim point, 27 C and 1.8 V; process, passives and seed kept."""
+    for name, form in (("temperature", HEADER_TEMP), ("supply", HEADER_VDD)):
+        if len(form.findall(text)) != 1:
+            raise BenchError(f"the header must set its {name} once")
+    text = HEADER_TEMP.sub(f".temp {TRIM_T}", text)
+    return HEADER_VDD.sub(f".param vdd={TRIM_VDD}", text)
+
+
+def point_header():
+    """Path of the corner's header at the trim point.
+
+    A corner and its supply and temperature crossings then give the trim and
+    the nodeset one identical deck, which they share.
+    """
+    path = os.path.join(env("SIGNOFF_DIR"), "point_header.spice")
+    with open(path, "w") as handle:
+        handle.write(point_text(read_header()))
     return path
 
 
@@ -364,9 +393,7 @@ def nodeset():
     that process too: it only guides the solution, which every analysis still
     finds to ngspice's tolerances on its own devices.
     """
-    body = netlist([], start=False, vdd=TRIM_VDD)
-    header = f".include {env('SIGNOFF_HEADER')}"
-    body = [f".include {nominal_header()}" if line == header else line for line in body]
+    body = netlist([], start=False, vdd=TRIM_VDD, header=nominal_header(point_header()))
     control = alter_lines(16, TRIM_VDD, TRIM_T) + ["op", "set filetype=ascii", "write nodeset_op.raw"]
     text = deck("nodeset: operating point at code 16", body, control)
     digest = shared.key(text, env("SIGNOFF_DIR"))
@@ -501,7 +528,7 @@ def level_now(sess, vector):
     return value
 
 
-def test_mode_run(name, temp, vdd, code=16, cosim=True):
+def test_mode_run(name, temp, vdd, code=16, cosim=True, header=None):
     """Test-mode transient: count, done, z1 record, offset probe.
 
     With cosim the counter runs in the transient. Without it the transient
@@ -509,7 +536,7 @@ def test_mode_run(name, temp, vdd, code=16, cosim=True):
     way the run ends at the first checkpoint with DONE high, or at TEST_END.
     """
     run_dir = env("SIGNOFF_DIR")
-    body = netlist([], counter=cosim, inputs=True, test_pulse=True, vdd=vdd)
+    body = netlist([], counter=cosim, inputs=True, test_pulse=True, vdd=vdd, header=header)
     pins = "v(test) v(osc_ctr) v(run_ctr)"
     bits = " ".join(f"v(count{bit})" for bit in range(10))
     setup = ["set num_threads=1"] + alter_lines(code, vdd, temp)
@@ -637,13 +664,14 @@ def trim():
     """
     from tester import trim as tester
 
-    body = netlist([], inputs=True, test_pulse=True, vdd=TRIM_VDD)
+    header = point_header()
+    body = netlist([], inputs=True, test_pulse=True, vdd=TRIM_VDD, header=header)
     text = deck("trim", body, alter_lines(16, TRIM_VDD, TRIM_T))
     sources = [os.path.join(ROOT, "benches", name) for name in ("rig.py", "session.py", "measure.py")]
     sources.append(os.path.join(ROOT, "build", "cosim", "counter_replay.vvp"))
 
     def make():
-        result = test_mode_run("trim", TRIM_T, TRIM_VDD, cosim=False)
+        result = test_mode_run("trim", TRIM_T, TRIM_VDD, cosim=False, header=header)
         return {name: result[name] for name in ("count", "done", "probe_mv", "end")}
 
     result = shared.once(SHARED, "trim", shared.key(text, env("SIGNOFF_DIR"), sources), make)

@@ -320,3 +320,31 @@ def test_cells_once_refuses_two_different_definitions(tmp_path, monkeypatch):
         rig.cells_once(str(path))
     with pytest.raises(rig.BenchError, match="cannot read"):
         rig.cells_once(str(tmp_path / "missing.spice"))
+
+
+# ---- trim point header -------------------------------------------------------------
+
+HEADER = """* ff_hot temp=-40.0 vdd=1.62
+.param MC_MM_SWITCH=1
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
+.option seed=7
+.temp -40.0
+.param vdd=1.62
+"""
+
+
+def test_point_text_moves_temperature_and_supply_only():
+    text = rig.point_text(HEADER)
+    assert ".temp 27.0" in text and ".temp -40" not in text
+    assert ".param vdd=1.8\n" in text and ".param vdd=1.62" not in text
+    assert ".option seed=7" in text and "MC_MM_SWITCH=1" in text and "corners/ff.spice" in text
+    other = rig.point_text(HEADER.replace("-40.0", "85.0").replace("1.62", "1.98"))
+    assert other.splitlines()[1:] == text.splitlines()[1:]
+
+
+@pytest.mark.parametrize("cut", [".temp -40.0\n", ".param vdd=1.62\n"])
+def test_point_text_needs_one_temperature_and_one_supply(cut):
+    with pytest.raises(rig.BenchError, match="once"):
+        rig.point_text(HEADER.replace(cut, ""))
+    with pytest.raises(rig.BenchError, match="once"):
+        rig.point_text(HEADER + cut)
