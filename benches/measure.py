@@ -130,6 +130,15 @@ def centre_frequency(freq, gain_db):
     return math.sqrt(f_low * f_high)
 
 
+def passband_peak(freq, gain_db, f_ref=1e6):
+    """Frequency of the response's maximum, and its height over the gain at f_ref."""
+    freq, gain_db = _spectrum(freq, gain_db)
+    peak = int(np.argmax(gain_db))
+    if peak in (0, freq.size - 1):
+        raise ValueError("the response has its maximum at an end of the sweep")
+    return _extremum(freq, gain_db, peak), float(gain_db[peak] - gain_at(freq, gain_db, f_ref))
+
+
 def rejection(freq, gain_db, f_ref=1e6, low=(1e3, 0.45e6), high=(2.2e6, 30e6)):
     """Gain at f_ref minus the highest gain in the low and in the high stopband."""
     freq, gain_db = _spectrum(freq, gain_db)

@@ -92,6 +92,11 @@ def states(path):
 
 # ---- figures -------------------------------------------------------------------
 
+def at_corner(where):
+    """True for a corner or one of its supply and temperature crossings, False for a sample."""
+    return where.split(" ")[0] in CORNERS
+
+
 def worst(row, points):
     """The (where, value) farthest on the wrong side of the row's limits."""
     if not points:
@@ -125,8 +130,8 @@ def table(spec_rows, measured, judged, extracted=None):
     for row in spec_rows:
         name = row["name"]
         points = measured.get(name, [])
-        corners = [(where, value) for where, value, _ in points if where in CORNERS]
-        samples = [value for where, value, _ in points if where not in CORNERS]
+        corners = [(where, value) for where, value, _ in points if at_corner(where)]
+        samples = [value for where, value, _ in points if not at_corner(where)]
         if samples and row.get("statistic"):
             spread = f"{row['statistic']}: " + " to ".join(number(value) for value in samples)
         elif samples:

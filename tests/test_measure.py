@@ -109,6 +109,41 @@ def test_gain_at_garbled_curve(freq, gain):
         measure.gain_at(freq, gain, 1e6)
 
 
+# ---- passband_peak -----------------------------------------------------------
+
+def parabola_db(freq, f_peak, top=13.0, curve=400.0):
+    return top - curve * np.log10(freq / f_peak) ** 2
+
+
+@pytest.mark.parametrize("f_peak", [0.8e6, 1.25e6])
+def test_passband_peak_known_lobe(f_peak):
+    freq = np.logspace(5, 7, 401)
+    frequency, over = measure.passband_peak(freq, parabola_db(freq, f_peak))
+    assert frequency == pytest.approx(f_peak, rel=1e-6)
+    assert over == pytest.approx(400 * np.log10(1.25) ** 2, abs=0.01)
+
+
+def test_passband_peak_at_the_reference_is_zero():
+    freq = np.logspace(5, 7, 401)
+    frequency, over = measure.passband_peak(freq, bandpass_db(freq))
+    assert frequency == pytest.approx(1e6, rel=1e-4)
+    assert over == pytest.approx(0.0, abs=1e-3)
+
+
+def test_passband_peak_garbled():
+    freq = np.logspace(5, 7, 401)
+    with pytest.raises(ValueError, match="end of the sweep"):
+        measure.passband_peak(freq, -np.log10(freq))
+    with pytest.raises(ValueError, match="outside the data"):
+        measure.passband_peak(freq, parabola_db(freq, 0.8e6), f_ref=50e6)
+    gain = parabola_db(freq, 0.8e6)
+    gain[7] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        measure.passband_peak(freq, gain)
+    with pytest.raises(ValueError, match="increase"):
+        measure.passband_peak(freq[::-1].copy(), parabola_db(freq, 0.8e6))
+
+
 # ---- centre_frequency --------------------------------------------------------
 
 def test_centre_frequency_ideal_bandpass():

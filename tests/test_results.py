@@ -126,3 +126,19 @@ def test_drawn_cells_of_the_real_configuration():
     found = results.drawn()
     assert found["trimmed"] == ["bq_hpn"]
     assert found["loop"] == []
+
+
+# ---- supply and temperature crossings ------------------------------------------------
+
+def test_crossings_count_as_corners_not_samples():
+    assert results.at_corner("tt") and results.at_corner("ff_hot temp=-40.0 vdd=1.62")
+    assert not results.at_corner("tt/3") and not results.at_corner("tt, 3sigma of 30 samples")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_row_shows_its_worst_crossing(order):
+    row = {"name": "centre_frequency_crossings", "figure": "trimmed.fc_error_pct", "max": 4, "unit": "%"}
+    points = [("tt temp=85.0 vdd=1.62", 20.9, "schematic"), ("tt temp=85.0 vdd=1.98", 1.5, "schematic"),
+              ("ss_cold temp=-40.0 vdd=1.98", 3.1, "schematic")][::order]
+    lines = results.table([row], {row["name"]: points}, {row["name"]: "open"})
+    assert lines[2] == "| centre_frequency_crossings | <= 4 % |  | 20.9 (tt temp=85.0 vdd=1.62) |  | schematic | open |"
