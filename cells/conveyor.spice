@@ -3,8 +3,10 @@
 * ==============================================================================
 * Unit current ib/4. sink sets the class-A sink at p, leg the current folded
 * into z, which a cascoded sink of the same units takes back out.
+* A shorter XRsh1 (lhead) lifts the fold node, so XMgp keeps its drain voltage
+* at low supply.
 
-.subckt conveyor p z vg ib vdd vss sink=20 leg=12
+.subckt conveyor p z vg ib vdd vss sink=20 leg=12 lhead=258.46
 
 * ---- derived sizes -----------------------------------------------------------
 .param units       = {leg/6}
@@ -20,7 +22,7 @@ XMrn      xrn  ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1      l=4          
 XMrpc     pr   vcp  ur   vdd  sky130_fd_pr__pfet_01v8_lvt w=1      l=1                             nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMrp      ur   pr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=3      l=3                             nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ Vov 0.22 V, low noise
 XMvcp     vcp  vcp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42   l=4                             nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ VDD - Vth - 2 Vov
-XRsh1     vcp  vcq  vss       sky130_fd_pr__res_high_po   w=0.35   l=258.46                                               $ 240 kOhm
+XRsh1     vcp  vcq  vss       sky130_fd_pr__res_high_po   w=0.35   l={lhead}                                              $ 240 kOhm at the default
 XRsh2     vcq  vc2  vss       sky130_fd_pr__res_high_po   w=0.35   l=64.62                                                $ 60 kOhm, fold node near VDD - 0.45 V
 XMvc2     vc2  ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1      l=4                             nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMvnp     vcr  pw   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8      l=1                             nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58

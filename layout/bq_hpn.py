@@ -555,8 +555,8 @@ def ota(units, labels=True):
 
 
 # ---- conveyor ------------------------------------------------------------------------------
-def conveyor(sink, leg, labels=True):
-    d = read_cell("cells/conveyor.spice", "conveyor", sink=sink, leg=leg)
+def conveyor(sink, leg, labels=True, **options):
+    d = read_cell("cells/conveyor.spice", "conveyor", sink=sink, leg=leg, **options)
     units = leg // 6
     rows = [
         Row(d, pairs(XMsp=sink, XMkz=leg, XMib=4, XMrn=1, XMvc2=1, XMwn=1), "n", "vss"),
@@ -574,8 +574,8 @@ def conveyor(sink, leg, labels=True):
 
 
 # ---- current-differencing input ------------------------------------------------------------
-def cdi(sinkp, sinkn, leg, labels=True):
-    d = read_cell("cells/cdi.spice", "cdi", sinkp=sinkp, sinkn=sinkn, leg=leg)
+def cdi(sinkp, sinkn, leg, labels=True, **options):
+    d = read_cell("cells/cdi.spice", "cdi", sinkp=sinkp, sinkn=sinkn, leg=leg, **options)
     units = leg // 6
     rows = [
         Row(d, pairs(XMsn=sinkn, XMsp=sinkp, XMib=4, XMrn=1, XMvc2=1, XMwn=1), "n", "vss"),
@@ -681,15 +681,19 @@ class Integrator:
 PORTS = ["in", "out", "vg", "b2a", "b2b", "b2q", "b2z", "c2a", "c2b", "vdd", "vss"]
 
 
+def whole(value):
+    return int(value) if float(value).is_integer() else value
+
+
 def sizes(instance):
     model, nets, w, l, m, given = instance
-    return (model,) + tuple(sorted((key, int(value)) for key, value in given.items()))
+    return (model,) + tuple(sorted((key, whole(value)) for key, value in given.items()))
 
 
 def draw(instance, labels=True):
     model, nets, w, l, m, given = instance
     cell = {"ota": ota, "cdi": cdi, "conveyor": conveyor}[model]
-    return cell(**{key: int(value) for key, value in given.items()}, labels=labels)
+    return cell(**{key: whole(value) for key, value in given.items()}, labels=labels)
 
 
 def bq_hpn():
