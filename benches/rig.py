@@ -684,11 +684,17 @@ def probe_control():
     return alter_lines(16, TRIM_VDD, TRIM_T) + ["op", PROBE, 'echo "probe_again_mv = $&probe_mv"']
 
 
+# The trim reads the probe at its transient's first point and the later run
+# from an op, two solutions of one circuit that agree to about 3 uV (ngspice's
+# vntol is 1 uV). Another mismatch draw moves the probe by millivolts.
+PROBE_TOLERANCE_MV = 0.01
+
+
 def check_probe(first, values):
     (again,) = need(values, "probe_again_mv")
     emit("probe_trim_mv", first)
     emit("probe_measure_mv", again)
-    if abs(first - again) > 1e-3:
+    if abs(first - again) > PROBE_TOLERANCE_MV:
         raise BenchError(f"offset probe moved from {first:.5f} to {again:.5f} mV: "
                          "the trim and the measurement saw different samples")
 

@@ -348,3 +348,22 @@ def test_point_text_needs_one_temperature_and_one_supply(cut):
         rig.point_text(HEADER.replace(cut, ""))
     with pytest.raises(rig.BenchError, match="once"):
         rig.point_text(HEADER + cut)
+
+
+# ---- offset probe ---------------------------------------------------------------
+
+@pytest.mark.parametrize("again", [-0.13846, -0.14123])
+def test_probe_of_the_same_die_passes(again, capsys):
+    rig.check_probe(-0.13846, {"probe_again_mv": again})
+    assert f"probe_measure_mv = {again:.4f}" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("first, again", [(-0.14, 0.36), (0.36, -0.14), (-0.14, -0.17)])
+def test_probe_of_another_die_fails(first, again):
+    with pytest.raises(rig.BenchError, match="different samples"):
+        rig.check_probe(first, {"probe_again_mv": again})
+
+
+def test_probe_missing_fails():
+    with pytest.raises(rig.BenchError, match="probe_again_mv"):
+        rig.check_probe(-0.14, {})
