@@ -1,21 +1,25 @@
 * ==============================================================================
 * ota.spice    degenerated weak-inversion OTA, one output
 * ==============================================================================
-* Tail 4 x I(ib). The pair's sources are joined by two weak-inversion channels
-* whose gate is held by a stacked diode fed from the tail, so Gm follows
-* I_tail / U_T. Every device scales with units (9 or more), so all OTAs run at
-* one current density.
+* Tail 4 x gain x I(ib). The pair's sources are joined by two weak-inversion
+* channels whose gate is held by a stacked diode fed from the tail, so Gm
+* follows I_tail / U_T. units is the bank's share of I(ib). Every device but
+* the ib diode scales with units x gain (9 or more), so all OTAs run at one
+* current density.
 
-.subckt ota inp inn o ib en vdd vss units=64
+.subckt ota inp inn o ib en vdd vss units=64 gain=1
 
 * ---- sizes -------------------------------------------------------------------
-.param scale    = {units/64}
+.param scale    = {units*gain/64}
+.param bank     = {units/64}
 .param w_pair   = {58*scale}
 .param w_casc   = {10*scale}
 .param w_deg    = {111.8*scale}
 .param w_diode  = {56*scale}
 .param w_tail   = {max(0.42, 10*scale)}
 .param l_tail   = {4*w_tail/(10*scale)}
+.param w_bias   = {max(0.42, 10*bank)}
+.param l_bias   = {4*w_bias/(10*bank)}
 .param w_pmir   = {max(0.42, 2*scale)}
 .param l_pmir   = {1*w_pmir/(2*scale)}
 .param w_pcas   = {max(0.42, 24*scale)}
@@ -43,6 +47,8 @@
 .param p_diode  = {2*w_diode+0.58}
 .param a_tail   = {0.29*w_tail}
 .param p_tail   = {2*w_tail+0.58}
+.param a_bias   = {0.29*w_bias}
+.param p_bias   = {2*w_bias+0.58}
 .param a_pmir   = {0.29*w_pmir}
 .param p_pmir   = {2*w_pmir+0.58}
 .param a_pcas   = {0.29*w_pcas}
@@ -66,10 +72,10 @@ XMeip  enb en  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 as=0.29  ad=0.29
 XMon   tg  en  ib  vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 XMoff  tg  enb vss vss sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 
-* ---- bias diode and tails, 2 x ib each --------------------------------------
-XMb    ib  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail}                               $ 3 uA/sq, L 4 against the Vds gap to the tails
-XMt1   s1  tg  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ copies of XMb
-XMt2   s2  tg  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ copies of XMb
+* ---- bias diode and tails, 2 x gain x ib each -------------------------------
+XMb    ib  ib  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_bias} l={l_bias} as={a_bias} ad={a_bias} ps={p_bias} pd={p_bias}                               $ 3 uA/sq, L 4 against the Vds gap to the tails
+XMt1   s1  tg  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ gain x 2 copies of XMb
+XMt2   s2  tg  vss vss sky130_fd_pr__nfet_01v8_lvt w={w_tail} l={l_tail} as={a_tail} ad={a_tail} ps={p_tail} pd={p_tail} m=2 mult=2                    $ as XMt1
 
 * ---- input pair and its cascodes --------------------------------------------
 * Pair, degeneration and diode fingers stay 7.9 um or wider at units 9, so

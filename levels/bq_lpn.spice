@@ -8,13 +8,17 @@
 .subckt bq_lpn in out vg b3a b3b b3q c3a c3b f1 f2 vdd vss
 
 * ---- integrator 1 ------------------------------------------------------------
-Xm1   in n1 z1 x n1 p2 vg c3a b3q b3a vdd vss mcdta units1=11 units2=95 sinkp=17 sinkn=30 leg=18
+* The second OTA (g12) runs at half and g22 at twice its bank current, so the
+* product that sets f0 is kept and z2 swings half as far. g22 drives the output
+* and the n1 feedback at the largest current of the filter, and with the full
+* swing its tail ran out of linear range on fast dice at -40 C.
+Xm1   in n1 z1 x n1 p2 vg c3a b3q b3a vdd vss mcdta units1=11 units2=95 sinkp=17 sinkn=30 leg=18 gain2=0.5
 XR1   z1 zr1 sky130_fd_pr__res_generic_po w=2 l=2.797
 XC1   zr1 vss sky130_fd_pr__cap_mim_m3_1 w=127.83 l=127.83
 
 * ---- integrator 2 ------------------------------------------------------------
 Xc2   p2 z2 vg c3b vdd vss conveyor sink=29 leg=18
-Xg22  z2 vg n1 out b3b vdd vdd vss ota2 units=95
+Xg22  z2 vg n1 out b3b vdd vdd vss ota2 units=95 gain=2
 XR2   z2 zr2 sky130_fd_pr__res_generic_po w=2 l=2.797
 XC2   zr2 vss sky130_fd_pr__cap_mim_m3_1 w=127.83 l=127.83
 
