@@ -53,7 +53,7 @@ def body():
         "Cln   ln   0   0.5p",
         "Vlz   lz   0   0.8",
         "Vlzc  lzc  0   0.8",
-        "XL    out ln lz lzc vg c3a vdd 0 cdi sinkp=17 sinkn=30 leg=18 fold_width=1.2 shift_length=2.15",
+        "XL    out ln lz lzc vg c3a vdd 0 cdi sinkp=17 sinkn=30 leg=18",
     ]
 
     # 4000 points a decade, 0.058 % apart, over the notch and the pole

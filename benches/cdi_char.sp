@@ -18,7 +18,7 @@ Ian    0     asn   dc 0 ac 0
 Van    asn   an    0
 Vaz    az    0     dc 0.8 ac 0
 Vazc   azc   0     dc 0.8 ac 0
-Xa     ap an az azc vg aib vdd 0 cdi sinkp=17 sinkn=30 leg=18 fold_width=1.2 shift_length=2.15
+Xa     ap an az azc vg aib vdd 0 cdi sinkp=17 sinkn=30 leg=18
 
 * ---- cdin as in section 1 --------------------------------------------------------
 Bbib   vdd   bib   i={4u*(temper+273.15)/300.15}

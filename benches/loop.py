@@ -26,8 +26,7 @@ IB_UA = 4.0
 # Each cell at the sizes of its instances in the levels.
 LOOPS = {
     "cdi":      {"ports": ["p", "n", "z", "zc", "vg", "ib", "vdd", "vss"], "terminals": ["p", "n"],
-                 "uses": ["sinkp=9 sinkn=23 leg=12",
-                          "sinkp=17 sinkn=30 leg=18 fold_width=1.2 shift_length=2.15"]},
+                 "uses": ["sinkp=9 sinkn=23 leg=12", "sinkp=17 sinkn=30 leg=18"]},
     "cdin":     {"ports": ["p", "n", "z", "vg", "ib", "vdd", "vss"],       "terminals": ["p", "n"],
                  "uses": ["sinkp=9 sinkn=36 leg=48"]},
     "conveyor": {"ports": ["p", "z", "vg", "ib", "vdd", "vss"],            "terminals": ["p"],

@@ -55,7 +55,7 @@ Xi32  c32 vdd icdi i=4u
 Xb3a  b3a vdd ibias n=95
 Xb3b  b3b vdd ibias n=95
 Xb3q  b3q vdd ibias n=11
-Xc31  p31 n31 z31 zc31 vg c31 vdd 0 cdi sinkp=17 sinkn=30 leg=18 fold_width=1.2 shift_length=2.15
+Xc31  p31 n31 z31 zc31 vg c31 vdd 0 cdi sinkp=17 sinkn=30 leg=18
 Xc32  p32 z32 vg c32 vdd 0 conveyor sink=29 leg=18
 Xg311 z31 vg o9 b3q vdd vdd 0 ota units=11
 Xg312 z31 vg o10 b3a vdd vdd 0 ota units=95

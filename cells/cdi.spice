@@ -5,12 +5,8 @@
 * folded current of both paths, so z and zc balance at DC. leg is a multiple
 * of 6, one mirror unit per 6 units. The PMOS mirror is 1 um long so that its
 * copies hold their drain voltage at ff_hot.
-* fold_width and shift_length size the fold cascodes and the drop from vcq to
-* their gate. At the defaults the fold nodes fall under vg at 85 C and 1.62 V,
-* which puts the input devices in triode. 1.2 and 2.15 hold them 0.1 V above
-* vg there and leave the fold source's cascode 0.25 V at ss, -40 C.
 
-.subckt cdi p n z zc vg ib vdd vss sinkp=20 sinkn=20 leg=12 fold_width=9 shift_length=64.62
+.subckt cdi p n z zc vg ib vdd vss sinkp=20 sinkn=20 leg=12
 
 * ---- derived sizes -----------------------------------------------------------
 .param units       = {leg/6}
@@ -20,8 +16,6 @@
 .param gate_edge_p = {2*sinkp+0.58}
 .param gate_area_n = {0.29*sinkn}
 .param gate_edge_n = {2*sinkn+0.58}
-.param fold_area   = {0.29*fold_width}
-.param fold_edge   = {2*fold_width+0.58}
 
 * ---- bias --------------------------------------------------------------------
 XMibc     ib   vcn  xib  vss  sky130_fd_pr__nfet_01v8_lvt w=2       l=1                             nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -32,7 +26,7 @@ XMrpc     pr   vcp  ur   vdd  sky130_fd_pr__pfet_01v8_lvt w=1       l=1         
 XMrp      ur   pr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=3       l=3                             nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ Vov 0.22 V, low noise
 XMvcp     vcp  vcp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42    l=4                             nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ VDD - Vth - 2 Vov
 XRsh1     vcp  vcq  vss       sky130_fd_pr__res_high_po   w=0.35    l=258.46                                              $ 240 kOhm
-XRsh2     vcq  vc2  vss       sky130_fd_pr__res_high_po   w=0.35    l={shift_length}                                      $ 60 kOhm by default
+XRsh2     vcq  vc2  vss       sky130_fd_pr__res_high_po   w=0.35    l=64.62                                               $ 60 kOhm, fold node near VDD - 0.45 V
 XMvc2     vc2  ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1       l=4                             nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMvnp     vcr  pw   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8       l=1                             nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XRsn      vcr  vcn  vss       sky130_fd_pr__res_high_po   w=0.35    l=269.23                                              $ 250 kOhm, second cascode 0.2 V up
@@ -87,8 +81,8 @@ XRan      an   jn   vss       sky130_fd_pr__res_high_po   w=0.35    l=32.31
 XCan      jn   vss            sky130_fd_pr__cap_mim_m3_1  w=6.92    l=6.92
 
 * ---- folds -------------------------------------------------------------------
-XMdp      dp   vc2  fp   vdd  sky130_fd_pr__pfet_01v8_lvt w={fold_width} l=0.35 m={units} mult={units} nf=1 as={fold_area} ad={fold_area} ps={fold_edge} pd={fold_edge}
-XMdn      dn   vc2  fn   vdd  sky130_fd_pr__pfet_01v8_lvt w={fold_width} l=0.35 m={units} mult={units} nf=1 as={fold_area} ad={fold_area} ps={fold_edge} pd={fold_edge}
+XMdp      dp   vc2  fp   vdd  sky130_fd_pr__pfet_01v8_lvt w=9       l=0.35   m={units} mult={units} nf=1 as=2.61 ad=2.61 ps=18.58 pd=18.58  $ weak inversion
+XMdn      dn   vc2  fn   vdd  sky130_fd_pr__pfet_01v8_lvt w=9       l=0.35   m={units} mult={units} nf=1 as=2.61 ad=2.61 ps=18.58 pd=18.58
 
 * ---- path p: NMOS mirror into the PMOS mirror --------------------------------
 * 2 x 1 um mirror units, 4 um2 a branch at leg = 12: about a quarter of the

@@ -24,10 +24,8 @@ XMrn      xrn  ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1       l=4         
 XMrpc     pr   vcp  ur   vdd  sky130_fd_pr__pfet_01v8_lvt w=1       l=1                             nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMrp      ur   pr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=3       l=3                             nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ Vov 0.22 V, low noise
 XMvcp     vcp  vcp  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42    l=4                             nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  $ VDD - Vth - 2 Vov
-* 40 kOhm puts the fold nodes 0.1 V above vg at 85 C and 1.62 V and leaves the
-* fold source's cascode 0.2 V at ss, -40 C. The 300 kOhm of cdi drops them
-* below vg when hot, and the input devices then fall into triode.
-XRsh      vcp  vc2  vss       sky130_fd_pr__res_high_po   w=0.35    l=43.08                                               $ 40 kOhm
+XRsh1     vcp  vcq  vss       sky130_fd_pr__res_high_po   w=0.35    l=258.46                                              $ 240 kOhm
+XRsh2     vcq  vc2  vss       sky130_fd_pr__res_high_po   w=0.35    l=64.62                                               $ 60 kOhm, fold node near VDD - 0.45 V
 XMvc2     vc2  ib   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1       l=4                             nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMvnp     vcr  pw   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8       l=1                             nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XRsn      vcr  vcn  vss       sky130_fd_pr__res_high_po   w=0.35    l=269.23                                              $ 250 kOhm, second cascode 0.2 V up

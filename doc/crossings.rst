@@ -62,19 +62,19 @@ The table below gives the figures that bear on a row, at each crossing.
      - ss_hot_lowvdd
    * - function selectivity_db (function, >= 30)
      - 50.5
-     - 50.1
-     - 49.6
-     - 50.6
+     - 50.7
+     - 50.3
+     - 50.4
    * - function vin_offset_mv (input_offset, <= 10)
-     - 0.24
-     - 0.19
-     - 0.11
+     - 0.28
      - 0.27
+     - 0.13
+     - 0.45
    * - function iout_dc_ua (output_dc, <= 0.5)
-     - 0.24
-     - 0.02
-     - 0.09
-     - 0.06
+     - 0.28
+     - 0.08
+     - 0.07
+     - 0.13
    * - vref vg_v (vg_level, 0.75 to 0.85)
      - 0.795
      - 0.795
@@ -91,14 +91,14 @@ The table below gives the figures that bear on a row, at each crossing.
      - 0.81
      - 0.87
    * - mcdta gm_rz (gm_rz, >= 750)
-     - 2239
-     - **535**
-     - 1698
-     - **672**
+     - 8159
+     - **597**
+     - 4900
+     - **649**
    * - loop phase_margin_deg (loop_stability, >= 45)
-     - 88.6
+     - 107
      - **no loop**
-     - 59.2
+     - 69.8
      - **no loop**
    * - comp delay_from_crossing_ns (comp_delay, <= 30)
      - 26.2
@@ -119,20 +119,17 @@ The table below gives the figures that bear on a row, at each crossing.
 3. Findings
 ===========
 
-At 85 C and 1.62 V the fold nodes of the input cells' default bias fall
-under vg, the common-gate input devices go into triode and the loop
-amplifiers rest at VDD (``doc/failures/hot-low-supply-fold.rst``). This
-happens in the whole filter as well as in the block benches, because the
-benches bias the cells as the filter does. ``function`` only watches the
-cdin p terminal, whose fold cascode ends on z and so stays regulated. cdin
-and the cdi of section 3 now hold their terminals within 0.28 mV of vg at
-both low-supply hot crossings (``cdi_char``). The cdi of the drawn section 2
-keeps the default bias, so ``loop`` still finds no loop at its p terminal
-there, and its Q reaches 14.8 in the filter at ff_hot_lowvdd. The conveyors
-keep a fold node of 0.83 V, which holds their input but leaves 2.3 to 3.3 MOhm
-at z, and with cdin's z (2.4 MOhm) this keeps gm*Rz of ``mcdta`` under 750
-there. The crossing is listed in ``signoff/pending``
-(crossing_hot_low_supply).
+At 85 C and 1.62 V the differencing inputs lose their regulation.
+``cdi_char`` leaves the cdi terminals 55 to 99 mV from vg and the cdin n
+terminal 54 to 96 mV from vg, ``loop`` finds no negative-feedback loop at the
+cdi p terminal, and gm*Rz of ``mcdta`` drops to 597 and 649. The cause is the
+cells' fold bias, not the benches': the fold nodes fall under vg, the
+common-gate input devices go into triode and the loop amplifiers rest at VDD
+(``doc/failures/hot-low-supply-fold.rst``). The whole filter loses the same
+terminals (n1 of every section at 0.69 V at ff_hot_lowvdd) and its gain after
+trim reaches 14.83 dB there. ``function`` only watches the cdin p terminal,
+which stays regulated. It is listed in ``signoff/pending``
+(crossing_hot_low_supply) and has not been mended.
 
 The comparator's delay from the crossing reaches 30.0 and 30.5 ns at the two
 hot crossings with high poly and MIM, against 30 ns. It is listed in

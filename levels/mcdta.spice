@@ -5,11 +5,9 @@
 * modified CDTA of "Current-Mode Sixth-Order Elliptic Band-Pass Filter Using
 * MCDTAs", Section 2.1. mcdta has the Z-copy output, mcdtan has none.
 * units1, units2: bias units of each OTA, which scale its devices to one current density.
-* fold_width and shift_length default to the fold bias of section 3, the only
-* user, which keeps the cdi inputs regulated at 85 C and 1.62 V.
 
-.subckt mcdta p n z zc x1 x2 vg icdi ib1 ib2 vdd vss units1=64 units2=64 sinkp=20 sinkn=20 leg=12 fold_width=1.2 shift_length=2.15
-Xcdi p n z zc vg icdi vdd vss cdi sinkp={sinkp} sinkn={sinkn} leg={leg} fold_width={fold_width} shift_length={shift_length}
+.subckt mcdta p n z zc x1 x2 vg icdi ib1 ib2 vdd vss units1=64 units2=64 sinkp=20 sinkn=20 leg=12
+Xcdi p n z zc vg icdi vdd vss cdi sinkp={sinkp} sinkn={sinkn} leg={leg}
 Xg1  z vg x1 ib1 vdd vdd vss ota units={units1}
 Xg2  z vg x2 ib2 vdd vdd vss ota units={units2}
 .ends mcdta

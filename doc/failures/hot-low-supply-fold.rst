@@ -93,15 +93,27 @@ default fold node moves 0.24 V between those corners. In cdi, vc2 also cannot
 rise above vcq, the gate of the z outputs' second PMOS cascode, which already
 leaves the first cascode only 40 to 70 mV beyond saturation at -40 C.
 
-2. Fix
-======
+2. Candidate fix, left out
+==========================
 
-cdin drops vc2 by 40 kOhm instead of 300 kOhm; it has no PMOS z outputs, so
-vcq is not needed. cdi takes two parameters, fold_width (fold cascode width)
+cdin dropped vc2 by 40 kOhm instead of 300 kOhm; it has no PMOS z outputs, so
+vcq is not needed. cdi took two parameters, fold_width (fold cascode width)
 and shift_length (length of the resistor from vcq to vc2), with defaults that
-leave the drawn section 2 as it is. Section 3 (``mcdta``) runs 1.2 um and
-2.15 um (2 kOhm): vcq stays where it is, and the narrower cascodes, now in
+leave the drawn section 2 as it is, and section 3 (``mcdta``) ran 1.2 um and
+2.15 um (2 kOhm): vcq stays where it is, and the narrower cascodes, in
 moderate inversion, raise the fold node most when hot and least when cold.
+The extraction of section 2 was byte-identical and ``signoff run
+signoff/bq_hpn.toml`` passed with it.
+
+It met the gain at the crossing, but on the ten mismatch samples at tt
+(``trimmed``, same draws as before, the cdin drop split over its two
+resistors so that the draw order holds) it worsened two rows that are
+already missed: centre_frequency_mismatch from 7.50 % to 8.43 % (4 of 10
+outside against 3) and passband_flatness_mismatch from 5.27 dB to 6.12 dB,
+both on sample 5. gain_mismatch improved (12.79 to 14.47 dB against 12.05 to
+15.87 dB) and input_offset_mismatch held at 13.5 mV. The change was
+therefore taken out again, and the cells are as before. The figures below are
+those of the candidate.
 
 3. Attempts
 ===========
@@ -122,17 +134,18 @@ temperature and process points and of the trimmed AC deck at the crossing
    * - cdi with 1 um fold cascodes and a 10 kOhm shift, cdin at 40 kOhm
      - fold node 0.924 to 1.098 V over all points, Q 9.54 for section 3 at
        the crossing; n to z lag at tt 0.68 deg against 0.52
-   * - cdi with 1.2 um cascodes and a 2 kOhm shift, cdin at 40 kOhm (kept)
-     - fold node 0.907 to 1.085 V, Q 4.37 and 9.40 at the crossing; n to z
-       lag at tt 0.65 deg
-   * - kept cells, both conveyors also at 40 kOhm
+   * - cdi with 1.2 um cascodes and a 2 kOhm shift, cdin at 40 kOhm
+       (candidate)
+     - fold node 0.907 to 1.085 V, Q 4.37 and 9.40 at the crossing, gain
+       13.88 dB after trim; mismatch rows worse, left out
+   * - candidate cells, both conveyors also at 40 kOhm
      - Q 4.37 and 9.45, no gain; conveyor z resistance halves at tt, not kept
 
 4. Figures
 ==========
 
 The table below gives the whole filter after trim (``trimmed``, schematic,
-section 2 extracted) before and after the change, as gain at 1 MHz (dB), fc
+section 2 extracted) before and with the candidate, as gain at 1 MHz (dB), fc
 error (%) and passband flatness (dB).
 
 .. list-table::
@@ -184,17 +197,17 @@ error (%) and passband flatness (dB).
 The fc error at the crossings stays high because section 2 keeps its own
 fault: its cdi (default fold bias) still loses regulation, its Q reaches 14.8,
 and its peak at 0.78 MHz becomes the passband maximum that the -3 dB edges
-are taken from. Its fix is the same two parameters in ``levels/bq_hpn.spice``
-and the layout. The conveyors keep a fold node of 0.83 V at the crossing,
+are taken from. Its fix is the same fold bias in ``levels/bq_hpn.spice`` and
+the layout. The conveyors keep a fold node of 0.83 V at the crossing,
 which holds their input but leaves 2.3 to 3.1 MOhm at z, so ``mcdta`` reads
 gm x Rz 535 there (416 before), below the 750 of the corners.
 
-In the same AC deck at ff, 1.62 V and 85 C the sections' Q is now 4.37, 14.8
-and 9.40 (4.63, 16.3 and 10.2 before). Section 3 stays above its ff_hot value
+In the same AC deck at ff, 1.62 V and 85 C the candidate gave Q 4.37, 14.8
+and 9.40 (4.63, 16.3 and 10.2 before). Section 3 stayed above its ff_hot value
 of 8.99 because its narrower fold cascodes lag more when hot (n to z lag of
 0.78 deg at 1.3 MHz against 0.48 deg at ff_hot before the change).
 
-The change has costs at the sign-off corners, given in the table below
+The candidate had costs at the sign-off corners, given in the table below
 (schematic, section 2 extracted in the whole-filter benches).
 
 .. list-table::
@@ -204,7 +217,7 @@ The change has costs at the sign-off corners, given in the table below
      - Before
      - After
    * - ``thd`` thd_pct at tt, ss_cold, ff_hot
-     - 0.816, 0.979, ANY_FF
+     - 0.816, 0.979, 0.864
      - 0.829, 0.991, 0.888
    * - ``thd`` power_mw at tt
      - 2.242
@@ -219,6 +232,10 @@ The change has costs at the sign-off corners, given in the table below
      - 0.52
      - 0.61
 
-The least gm x Rz is now cdin's z: with its fold node 0.2 V higher, the fold
+With the candidate the least gm x Rz was cdin's z: with its fold node 0.2 V higher, the fold
 source's cascode has 0.2 V less across it and its output resistance halves
 (z resistance 12 MOhm at tt against 25 MOhm).
+
+A fix that keeps the mismatch rows must keep the fold cascodes' gm: a
+vg-referenced bias for vc2 would hold the fold node without narrowing them,
+but it adds devices to cdi and so needs section 2's layout as well.
