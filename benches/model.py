@@ -102,7 +102,8 @@ def read_design():
             bias = design.bias(section.number, ports["ib"])
             if cell in ("ota", "ota2"):
                 # one instance a role, so that each draws its own mismatch
-                otas[name] = {"cell": cell, "units": int(float(params["units"]))}
+                otas[name] = {"cell": cell, "units": int(float(params["units"])),
+                              "gain": model_design.spice_number(params.get("gain", "1"))}
                 roles[name] = {"ota": name, "bias": bias}
             else:
                 cells[name] = {"cell": cell, "params": params, "bias": bias, "ports": ports}
@@ -161,7 +162,7 @@ def ota_deck(design, temp):
             body += [f"V{out}_{key} {out}_{key} 0 dc {VG} ac 0",
                      f"H{out}_{key} n{out}_{key} 0 V{out}_{key} 1", f"R{out}_{key} n{out}_{key} 0 1meg"]
         nodes = " ".join(f"{out}_{key}" for out in outputs)
-        body.append(f"X{key} i_{key} n_{key} {nodes} ib_{key} vdd vdd 0 {ota['cell']} units={ota['units']}")
+        body.append(f"X{key} i_{key} n_{key} {nodes} ib_{key} vdd vdd 0 {ota['cell']} units={ota['units']} gain={ota['gain']:g}")
 
     probes = Probes()
     control = []

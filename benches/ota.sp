@@ -28,7 +28,6 @@ XB iref t0 t1 t2 t3 t4
 
 Vl1b   b1b 0 0.8
 Vl2b   b2b 0 0.8
-Vl3b   b3b 0 0.8
 Vltp   btp 0 0.8
 Vltn   btn 0 0.8
 Vlc1a  c1a 0 0.8
@@ -48,7 +47,11 @@ Vinn   inn 0 DC 0.8 AC 0.5 180
 Vout   out 0 0.8
 Ren    vdd en 1k
 
-X1 inp inn out ib en vdd 0 ota units=95
+* section 3's g12 and g22, at half and twice their bank current
+X1 inp inn out ib en vdd 0 ota units=95 gain=0.5
+Vo95d  o95d  0 0.8
+Vo95e  o95e  0 0.8
+X95d inp inn o95d o95e b3b en vdd 0 ota2 units=95 gain=2
 
 * every other size of the filter, each on its bank output at one current per unit
 Vo9    o9   0 0.8
@@ -88,9 +91,10 @@ set gm_corner = "$&gm_corner"
 * ------------------------------------------------------------------------------
 * Gm per unit against the 78-unit OTA
 * ------------------------------------------------------------------------------
-* signed deviations in %, sizes 9 11 20 22 79 95 at 10 kHz, 0.5 and 1 MHz
+* signed deviations in %, sizes 9 11 20 22 79, 95 at gain 0.5 and 2, at 10 kHz,
+* 0.5 and 1 MHz
 setplot const
-let unit_dev = 0*vector(18) - 100
+let unit_dev = 0*vector(21) - 100
 let point = 0
 foreach frequency 10k 500k 1meg
   ac lin 1 $frequency $frequency
@@ -106,7 +110,9 @@ foreach frequency 10k 500k 1meg
     let unit_dev[point] = (abs({$acplot}.i(Vo$size))/$size/reference - 1)*100
     let point = point + 1
   end
-  let unit_dev[point] = (abs({$acplot}.i(Vout))/95/reference - 1)*100
+  let unit_dev[point] = (abs({$acplot}.i(Vout))/47.5/reference - 1)*100
+  let point = point + 1
+  let unit_dev[point] = (abs({$acplot}.i(Vo95d))/190/reference - 1)*100
   let point = point + 1
   destroy $acplot
 end
