@@ -272,9 +272,10 @@ or wait for later work.
      - ``trimmed`` mismatch rows (open).
    * - DR-20
      - moderate
-     - At ff, 85 C, 1.62 V the block benches of ``cdi`` and ``cdin`` lose
-       regulation while the whole filter holds.
-     - Open.
+     - At 85 C and 1.62 V the input cells' fold nodes fall under vg and
+       their terminals lose regulation, in the block benches and in the whole
+       filter alike.
+     - Mended in section 2 (DR-28). Open in sections 1 and 3.
      - Crossing reruns in ``doc/crossings.rst`` (listed in
        ``signoff/pending``).
    * - DR-21
@@ -330,3 +331,37 @@ or wait for later work.
      - The overload bursts exceed what IIN's own terminal takes.
      - Clipping at IIN is allowed during the burst. The row judges recovery.
      - The overload row, to come.
+
+6. Review at the supply and temperature ends
+============================================
+
+The trimmed filter was run at every crossing of 1.62 and 1.98 V with -40 and
+85 C on each process. Each finding has one row below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 38 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-28
+     - serious
+     - At 1.62 V section 2's input cell loses regulation, its drawn n1
+       capacitance adds lag and Q reaches 14.5: fc 20.9 % off at tt, 85 C.
+     - Section 2's input-cell folds and drops resized, leads 99 Ohm.
+     - centre_frequency_crossings.
+   * - DR-29
+     - serious
+     - THD -35.4 dB at ff, -40 C, 1.62 V: the trim gives fast cold dice the
+       least OTA bias, and section 3's g22 swings most.
+     - Section 3's g22 at twice, g12 at half their bank current.
+     - thd_cold.
+   * - DR-30
+     - moderate
+     - Gain 14.8 dB at ff, 85 C, 1.62 V: the Q of sections 1 and 3 rises as
+       their input cells lose regulation (DR-20).
+     - Open. A fold-bias fix worsened the mismatch rows.
+     - gain_crossings (open).
