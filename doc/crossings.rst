@@ -125,11 +125,14 @@ terminal 54 to 96 mV from vg, ``loop`` finds no negative-feedback loop at the
 cdi p terminal, and gm*Rz of ``mcdta`` drops to 597 and 649. The cause is the
 cells' fold bias, not the benches': the fold nodes fall under vg, the
 common-gate input devices go into triode and the loop amplifiers rest at VDD
-(``doc/failures/hot-low-supply-fold.rst``). The whole filter loses the same
-terminals (n1 of every section at 0.69 V at ff_hot_lowvdd) and its gain after
-trim reaches 14.83 dB there. ``function`` only watches the cdin p terminal,
-which stays regulated. It is listed in ``signoff/pending``
-(crossing_hot_low_supply) and has not been mended.
+(``doc/failures/hot-low-supply-fold.rst``). The whole filter lost the same
+terminals (n1 of every section at 0.69 V at ff_hot_lowvdd). ``function`` only
+watches the cdin p terminal, which stays regulated. Section 2's input cell is
+now mended (``doc/failures/section2-supply-q.rst``). Sections 1 and 3 are not,
+and after trim the filter's gain reaches 14.72 dB at ff, 1.62 V, 85 C. CI
+judges the trimmed filter at every crossing of 1.62 and 1.98 V with -40 and
+85 C (rows centre_frequency_crossings and gain_crossings). The open part is
+listed in ``signoff/pending`` (crossing_hot_low_supply, gain_crossings).
 
 The comparator's delay from the crossing reaches 30.0 and 30.5 ns at the two
 hot crossings with high poly and MIM, against 30 ns. It is listed in

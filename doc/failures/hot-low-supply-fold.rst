@@ -97,10 +97,10 @@ leaves the first cascode only 40 to 70 mV beyond saturation at -40 C.
 ==========================
 
 cdin dropped vc2 by 40 kOhm instead of 300 kOhm; it has no PMOS z outputs, so
-vcq is not needed. cdi took two parameters, wfold (fold cascode width)
-and ldrop (length of the resistor from vcq to vc2), with defaults that
-leave the drawn section 2 as it is, and section 3 (``mcdta``) ran 1.2 um and
-2.15 um (2 kOhm): vcq stays where it is, and the narrower cascodes, in
+vcq is not needed. Section 3's cdi (through ``mcdta``) ran the fold
+parameters of cdi at wfold 1.2 um (fold cascode width) and ldrop 2.15 um
+(2 kOhm from vcq to vc2), on section 2's cells as they were before its own
+mend: vcq stays where it is, and the narrower cascodes, in
 moderate inversion, raise the fold node most when hot and least when cold.
 The extraction of section 2 was byte-identical and ``signoff run
 signoff/bq_hpn.toml`` passed with it.

@@ -37,7 +37,9 @@ Attempts, each a whole-filter transient at a fixed code (scratch runs of the
      - 1.37 / - / 1.64 %
      - the channels' own capacitance then carries the common mode
 
-Status. Not fixed. The temperature law needs the stacked diode, and the
+Status. The cell's second harmonic is not fixed. The filter's THD now meets
+the specification at every corner and cold crossing through a lower swing on
+section 3's g22 (``doc/failures/thd-cold-fast.rst``). The temperature law needs the stacked diode, and the
 earlier, smaller degeneration that keeps the second harmonic low does not give
 it. A degeneration whose capacitance to ground is small, or a pair driven
 differentially, is the next step.
