@@ -351,7 +351,7 @@ The trimmed filter was run at every crossing of 1.62 and 1.98 V with -40 and
      - serious
      - At 1.62 V section 2's input cell loses regulation, its drawn n1
        capacitance adds lag and Q reaches 14.5: fc 20.9 % off at tt, 85 C.
-     - Section 2's input-cell folds and drops resized, leads 99 Ohm.
+     - Section 2's input-cell folds and drops resized, leads 115 Ohm.
      - centre_frequency_crossings.
    * - DR-29
      - serious

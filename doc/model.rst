@@ -134,7 +134,7 @@ extracted.
 The model sits 1.1 to 1.25 % above the transistors at every corner. With
 section 2 on its schematic (``--schematic``, tt) the two agree within 0.31 %.
 The rest is the drawn section's own parasitics: its leads (75 Ohm in that run,
-99 Ohm since section 2 was mended at low supply) were sized
+115 Ohm since section 2 was mended at low supply) were sized
 against the extra phase lag of the drawn cells, which the schematic cells of
 the block runs do not have, so the model reads section 2's Q low (7.65 against
 8.656) and its centre slightly high.

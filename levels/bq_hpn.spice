@@ -12,10 +12,10 @@
 Xc1   in n1 z1 out vg c2a vdd vss cdi sinkp=9 sinkn=23 leg=12 wfold=4 lfold=0.5 ldrop=16.155
 Xg11  z1 vg n1 b2q vdd vdd vss ota units=9
 Xg12  z1 vg p2 b2a vdd vdd vss ota units=78
-* XR1: 99 Ohm lead; its phase lead cancels the drawn cells' excess phase, so
-* the extracted section runs at the design Q at tt. Wide, so the contact heads
+* XR1: 115 Ohm lead; its phase lead cancels the drawn cells' excess phase, so
+* the extracted section's Q stays near the design value at every crossing. Wide, so the contact heads
 * add little.
-XR1   z1 zr1 sky130_fd_pr__res_generic_po w=40 l=82
+XR1   z1 zr1 sky130_fd_pr__res_generic_po w=40 l=95
 * C1: 5 x 5 units of 29.49 um, 43.96 pF; the drawn z1 node adds about
 * 0.85 pF, so the node keeps the 44.7 pF that the section was tuned on.
 XC1_00 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
@@ -49,7 +49,7 @@ XC1_24 zr1 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
 Xc2   p2 z2 vg c2b vdd vss conveyor sink=23 leg=12 lhead=145.38
 Xg22  z2 vg n1 b2b vdd vdd vss ota units=78
 Xg21  z2 vg out b2z vdd vdd vss ota units=22
-XR2   z2 zr2 sky130_fd_pr__res_generic_po w=40 l=82         $ as XR1
+XR2   z2 zr2 sky130_fd_pr__res_generic_po w=40 l=95         $ as XR1
 * C2: as C1; the drawn z2 node adds about 0.77 pF
 XC2_00 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49
 XC2_01 zr2 vss sky130_fd_pr__cap_mim_m3_1 w=29.49 l=29.49

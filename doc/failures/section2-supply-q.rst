@@ -90,8 +90,8 @@ Cold raises Q by about 0.6 and hot lowers it by about 0.5.
   2's conveyor uses 145.38 um (135 kOhm), which lifts its fold node by about
   0.1 V. XMgp still ends near triode at 1.62 V and 85 C (52 mV at ff), but its
   loop now holds p2 at 0.795 V.
-- The lead resistors XR1 and XR2 are 40 x 82 um (99 Ohm), so the extracted
-  section holds the design Q at tt.
+- The lead resistors XR1 and XR2 are 40 x 95 um (115 Ohm), so the extracted
+  section's Q stays near the design value at every crossing (section 5).
 
 3. Attempts
 ===========
@@ -127,6 +127,9 @@ first five.
    * - leads 87, 93 and 99 Ohm
      - 9.03, 8.82 and 8.62 at tt 1.8 V 27 C
      - 99 Ohm kept, ff at -40 C 10.65 (1.62 V)
+   * - leads 115 Ohm, after section 3's OTA currents changed
+     - whole filter, section 5
+     - kept
 
 4. Results
 ==========
@@ -255,3 +258,36 @@ functions from the AC data of that run. An ``op`` and the first point of a
 
 The gain of 14.88 dB at ff, 1.62 V and 85 C is over the 14.4 dB limit. It was
 14.83 dB before the fix, so it does not come from section 2.
+
+5. Leads after section 3's change
+=================================
+
+The tables of sections 3 and 4 are for 99 Ohm leads, before section 3's g12
+and g22 were moved to half and twice their bank current for THD
+(``doc/failures/thd-cold-fast.rst``). With that change the clean-clone CI run
+of 38945b2 read 18.0 % at ff, 1.62 V, -40 C: section 2's lobe at 0.80 MHz
+stood 1.72 dB over the 1 MHz gain and the -3 dB band closed round it. With
+115 Ohm leads the lobe stands 1.30 dB over it there and the centre frequency
+is 0.25 % off. The table below gives the trimmed filter with 115 Ohm leads
+(``signoff sim signoff/mekband.toml trimmed --samples 0`` at every crossing,
+work tree on top of 38945b2, schematic with section 2 extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - fc error (%) at -40 C 1.62 / 1.98 V, 85 C 1.62 / 1.98 V
+     - Gain (dB), same order
+   * - tt
+     - 1.81 / 0.26 / 1.78 / 1.19
+     - 13.22 / 13.12 / 13.89 / 12.82
+   * - ss
+     - 2.85 / 1.48 / 2.59 / 1.91
+     - 12.94 / 12.73 / 12.99 / 12.26
+   * - ff
+     - 0.25 / 1.83 / 0.09 / 0.72
+     - 13.43 / 13.25 / 14.70 / 13.27
+
+The gain of 14.70 dB at ff, 1.62 V, 85 C stays over the limit and is not
+section 2's (note Input regulation lost at 85 C and 1.62 V).
+

@@ -218,7 +218,7 @@ bench named in `doc/model.rst`; `make trim-yield` regenerates them.
 
 ## 8. Layout
 
-Section 2 (`bq_hpn`) is drawn by `layout/bq_hpn.py` and occupies 1020 x 522 um. Its OTA input
+Section 2 (`bq_hpn`) is drawn by `layout/bq_hpn.py` and occupies 1020 x 548 um. Its OTA input
 pairs are common-centroid quads with dummies and guard rings, the ratioed mirrors are
 interdigitated and the capacitors are arrays of equal MIM units. It is signed off alone on its
 extracted layout (DRC, LVS, capacitance extraction and the notch-ratio row at every corner).
