@@ -246,6 +246,7 @@ Every row that is not met stands in `signoff/pending` with its best figure and r
   and in the whole filter. After trim the centre frequency holds there, but on fast dice the gain
   at 1 MHz reaches 14.7 dB against the 14.4 dB maximum. The comparator delay reaches 30.5 ns at the
   hot crossings with high poly and MIM.
+* The DC output current at tt is 0.553 uA against 0.5 uA, not yet analysed.
 * Section 3's first OTA runs at half its bank current, and its Gm per unit of bias sits 0.88 %
   below that of the other OTAs at ss_cold, against the 0.5 % that section tracking asks.
 * The fc tuning law bends by up to 2.9 % over the 32 codes from the straight line that the tester's
