@@ -235,11 +235,11 @@ Sections 1 and 3, the bias bank, the reference, the comparator and the counter a
 Every row that is not met stands in `signoff/pending` with its best figure and reason. In short:
 
 * Power-up in normal mode: after a 10 us supply ramp, sections 2 and 3 can lock into a limit
-  cycle, and IOUT then deviates by 31 to 53 uA from its DC value instead of settling within
+  cycle, and IOUT then deviates by 64 to 101 uA from its DC value instead of settling within
   0.5 uA. The test mode's own power-up (TEST high through the ramp) is not affected.
-* Mismatch: the input cells' current-gain spread (1.85 % one sigma) detunes sections 2 and 3
-  against section 1. On the ten samples, 3 leave the 4 % centre-frequency limit, 2 the gain limits,
-  5 the 2 dB passband-variation limit and 2 the 10 mV input DC-error limit.
+* Mismatch: the input cells' current-gain spread (2.2 % one sigma) detunes sections 2 and 3
+  against section 1. On the ten samples, 2 leave the 4 % centre-frequency limit, 7 the 2 dB
+  passband-variation limit and 2 the 10 mV input DC-error limit. The gain holds on all ten.
 * The trim's upward range is 23.8 % against 25 %, because five bits cannot give both 25 % ranges
   and steps under 1.6 %.
 * At 85 C and 1.62 V the input cells of sections 1 and 3 lose regulation, in their block benches
