@@ -17,22 +17,22 @@ import re
 import subprocess
 import sys
 
+import model_design
+import rig
+
 # ------------------------------------------------------------------------------
 # Loops, sources and bias
 # ------------------------------------------------------------------------------
 
 IB_UA = 4.0
 
-# Each cell at the sizes of its instances in the levels.
+# The regulated terminals of each cell; its sizes come from its instances in
+# the levels (uses).
 LOOPS = {
-    "cdi":      {"ports": ["p", "n", "z", "zc", "vg", "ib", "vdd", "vss"], "terminals": ["p", "n"],
-                 "uses": ["sinkp=9 sinkn=23 leg=12", "sinkp=17 sinkn=30 leg=18"]},
-    "cdin":     {"ports": ["p", "n", "z", "vg", "ib", "vdd", "vss"],       "terminals": ["p", "n"],
-                 "uses": ["sinkp=9 sinkn=36 leg=48"]},
-    "conveyor": {"ports": ["p", "z", "vg", "ib", "vdd", "vss"],            "terminals": ["p"],
-                 "uses": ["sink=21 leg=12", "sink=23 leg=12", "sink=29 leg=18"]},
-    "cfollow":  {"ports": ["in", "out", "vg", "ib", "vdd", "vss"],         "terminals": ["in"],
-                 "uses": ["sink=10 leg=6", "sink=21 leg=6"], "dump": ["sink=21 leg=6"]},
+    "cdi":      {"ports": ["p", "n", "z", "zc", "vg", "ib", "vdd", "vss"], "terminals": ["p", "n"]},
+    "cdin":     {"ports": ["p", "n", "z", "vg", "ib", "vdd", "vss"],       "terminals": ["p", "n"]},
+    "conveyor": {"ports": ["p", "z", "vg", "ib", "vdd", "vss"],            "terminals": ["p"]},
+    "cfollow":  {"ports": ["in", "out", "vg", "ib", "vdd", "vss"],         "terminals": ["in"]},
 }
 
 # Worst sources at a terminal: the filter input and an OTA output.
@@ -46,6 +46,24 @@ SOURCES = {
 C_TERMINAL = "500f"
 
 OUTPUTS = {"z", "zc", "out"}
+
+
+def uses(design):
+    """{cell: [(parameters, output tied to VDD)]}: every size at which the
+    sections' schematics place a cell of LOOPS, once each."""
+    found = {cell: [] for cell in LOOPS}
+    for section, roles in model_design.ROLES.items():
+        for role in roles:
+            cell, ports, values = design.role(section, role)
+            if cell in found:
+                use = (" ".join(f"{key}={value}" for key, value in sorted(values.items())),
+                       any(ports.get(port) == "vdd" for port in OUTPUTS))
+                if use not in found[cell]:
+                    found[cell].append(use)
+    missing = [cell for cell, sizes in found.items() if not sizes]
+    if missing:
+        raise rig.BenchError(f"no instance of {', '.join(missing)} in the sections")
+    return found
 
 
 def fail(message):
@@ -82,6 +100,7 @@ def cut(subckt, cell, terminal):
 
 
 def deck(header, subckt, name, cell, terminal, source, use, temp, data):
+    use, dump = use
     r_src, c_src = SOURCES[source]
     ptat = (float(temp) + 273.15) / 300.15
     pins = []
@@ -89,8 +108,8 @@ def deck(header, subckt, name, cell, terminal, source, use, temp, data):
     for port in LOOPS[cell]["ports"]:
         if port == "vss":
             pins.append("0")
-        elif port in OUTPUTS and use in LOOPS[cell].get("dump", []):
-            # the R1 follower's output is tied to VDD in section 3
+        elif port in OUTPUTS and dump:
+            # an output tied to VDD in its section, as section 3's R1 follower
             pins.append("vdd")
         elif port in OUTPUTS:
             pins.append(port)
@@ -176,13 +195,17 @@ def main():
     temp = os.environ["SIGNOFF_TEMP"]
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         netlist = handle.read()
+    try:
+        sizes = uses(model_design.Design(os.environ["SIGNOFF_NETLIST"]))
+    except rig.BenchError as error:
+        fail(str(error))
 
     results = {}
     for cell, spec in LOOPS.items():
         subckt = subckt_text(netlist, cell)
         for terminal in spec["terminals"]:
             name, copy = cut(subckt, cell, terminal)
-            for index, use in enumerate(spec["uses"]):
+            for index, use in enumerate(sizes[cell]):
                 for source in SOURCES:
                     tag = f"{cell}_{terminal}_{source}_use{index}"
                     data = os.path.join(workdir, f"loop_{tag}.txt")

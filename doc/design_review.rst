@@ -295,8 +295,11 @@ or wait for later work.
      - The clean-clone CI time, in the closing record of each landing.
    * - DR-22
      - minor
-     - Thin margins: THD 0.979 % at ss_cold, phase margin 46.4 deg at
-       ff_hot, comparator delay 29.5 ns.
+     - Thin margins: THD 0.979 % at ss_cold, comparator delay 29.5 ns,
+       phase margin 45.1 deg at ff_hot on section 2's input cell (p
+       terminal, schematic ``loop`` run with the loop bench taking each
+       cell's sizes from the levels; before that the bench ran section 2's
+       cdi and conveyor at the default fold and head sizes, 46.4 deg).
      - Open.
      - ``thd``, ``loop`` and ``comp`` at every corner.
    * - DR-23
